@@ -1,0 +1,29 @@
+# arnbb build and test
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/arnbb.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: main test pytest signoff standin clean
+
+# whole macro in the buck bench at typical
+main:
+	$(SIGNOFF) sim $(CONFIG) system --corner tt --out build/main -j 1
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# buck bench with the ideal enhancer at both current extremes
+standin:
+	mkdir -p build/standin
+	cd build/standin && ngspice -b ../../benches/standin.sp > standin.log
+	$(PYTHON) -m arnbb.steps build/standin/standin_9p0ma.dat build/standin/standin_11p4ma.dat
+
+clean:
+	rm -rf build

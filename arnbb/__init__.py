@@ -1,0 +1,1 @@
+"""Measurements and bench scripts for the arnbb macro."""

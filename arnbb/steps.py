@@ -1,0 +1,124 @@
+"""Step counting for the buck bench"""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+WINDOW_V = 0.1
+START_SHARE = 0.02
+COLUMNS = ("time", "v(up)", "v(dn)", "v(vcmd)", "v(vsns)", "v(vdd)")
+
+
+class BadWaveform(Exception):
+    pass
+
+
+@dataclass
+class Step:
+    start: float
+    rising: bool
+    push_fires: int
+    pull_fires: int
+    final_error: float
+
+    @property
+    def clean(self):
+        right, wrong = (self.push_fires, self.pull_fires) if self.rising else (self.pull_fires, self.push_fires)
+        return right == 1 and wrong == 0 and abs(self.final_error) < WINDOW_V
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadWaveform(f"{path}: no such waveform file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BadWaveform(f"{path}: fewer than two samples")
+    names = [name.lower() for name in lines[0]]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise BadWaveform(f"{path}: no column {', '.join(missing)}")
+    try:
+        rows = numpy.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BadWaveform(f"{path}: unreadable sample ({error})") from None
+    if rows.shape[1] != len(names) or not numpy.all(numpy.isfinite(rows)):
+        raise BadWaveform(f"{path}: ragged or non-finite samples")
+    time = rows[:, names.index("time")]
+    if numpy.any(numpy.diff(time) < 0):
+        raise BadWaveform(f"{path}: time runs backwards")
+    return {name: rows[:, names.index(name)] for name in COLUMNS}
+
+
+def rising_edges(signal, threshold):
+    """Indices where the signal crosses the threshold going up."""
+    high = signal > threshold
+    return numpy.flatnonzero(~high[:-1] & high[1:]) + 1
+
+
+def step_starts(command):
+    """Indices where the command leaves its old level by a share of its swing, and the direction."""
+    low, high = float(command.min()), float(command.max())
+    swing = high - low
+    if swing < 2 * WINDOW_V:
+        raise BadWaveform(f"the command swings only {swing * 1000:.1f} mV, so it holds no step")
+    above_low = command > low + START_SHARE * swing
+    below_high = command < high - START_SHARE * swing
+    starts = [(index + 1, True) for index in numpy.flatnonzero(~above_low[:-1] & above_low[1:])]
+    starts += [(index + 1, False) for index in numpy.flatnonzero(~below_high[:-1] & below_high[1:])]
+    return sorted(starts)
+
+
+def count_steps(table):
+    """Each command step with the sources that fired before the next one and the error it left."""
+    time, command, sense = table["time"], table["v(vcmd)"], table["v(vsns)"]
+    threshold = 0.5 * float(numpy.median(table["v(vdd)"]))
+    if threshold <= 0:
+        raise BadWaveform("the supply column is not positive")
+    push_edges = rising_edges(table["v(up)"], threshold)
+    pull_edges = rising_edges(table["v(dn)"], threshold)
+    starts = step_starts(command)
+    if not starts:
+        raise BadWaveform("the command holds no step")
+    steps = []
+    for number, (begin, rising) in enumerate(starts):
+        end = starts[number + 1][0] if number + 1 < len(starts) else len(time)
+        steps.append(Step(
+            start=float(time[begin]),
+            rising=rising,
+            push_fires=int(numpy.count_nonzero((push_edges >= begin) & (push_edges < end))),
+            pull_fires=int(numpy.count_nonzero((pull_edges >= begin) & (pull_edges < end))),
+            final_error=float(command[end - 1] - sense[end - 1]),
+        ))
+    return steps
+
+
+def report(path):
+    steps = count_steps(read_table(path))
+    for number, step in enumerate(steps, 1):
+        side = "up" if step.rising else "down"
+        print(f"step {number} ({side} at {step.start * 1e6:.2f} us): push fired {step.push_fires}, "
+              f"pull fired {step.pull_fires}, final error {step.final_error * 1000:.1f} mV, "
+              f"{'clean' if step.clean else 'not clean'}")
+    print(f"steps = {len(steps)}")
+    print(f"clean_steps = {sum(step.clean for step in steps)}")
+
+
+def main(argv):
+    names = argv or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "system.dat")]
+    try:
+        for name in names:
+            print(f"counting steps in {name}")
+            report(name)
+    except BadWaveform as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,21 @@
+* whole macro with bench loads
+.include ../ip/arnbb.spice
+
+* next-stage input on each flag
+.subckt nextstage in vdd vss
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cl out vss 2f
+.ends nextstage
+
+vdd vdd 0 {vdd}
+vref vref 0 {vref}
+
+* command through 50 ohm, sense line from the output node
+rcmd cmd_src vcmd 50
+rsns sns_src vsns 10
+csns vsns 0 10p
+
+xdut vdd 0 en vref vcmd vsns iout up dn arnbb
+xup up vdd 0 nextstage
+xdn dn vdd 0 nextstage

@@ -1,0 +1,114 @@
+"""Step counting tests"""
+
+from pathlib import Path
+
+import numpy
+import pytest
+
+from arnbb import steps
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+def pulse(time, start, stop):
+    return numpy.where((time >= start) & (time < stop), VDD, 0.0)
+
+
+def bench(up_pulses=((3.05e-6, 3.5e-6),), down_pulses=((28.05e-6, 28.5e-6),), final_up=1.39, final_down=0.41):
+    """A step up at 3 us and down at 28 us, with the given source pulses and settled outputs."""
+    time = numpy.linspace(0, 53e-6, 5301)
+    command = numpy.where((time >= 3e-6) & (time < 28e-6), 1.4, 0.4)
+    sense = numpy.where(time < 3e-6, 0.4, numpy.where(time < 28e-6, final_up, final_down))
+    up = sum((pulse(time, *one) for one in up_pulses), numpy.zeros_like(time))
+    down = sum((pulse(time, *one) for one in down_pulses), numpy.zeros_like(time))
+    return {"time": time, "v(up)": up, "v(dn)": down, "v(vcmd)": command, "v(vsns)": sense, "v(vdd)": numpy.full_like(time, VDD)}
+
+
+def test_clean_up_and_down():
+    found = steps.count_steps(bench())
+    assert [step.rising for step in found] == [True, False]
+    assert [step.clean for step in found] == [True, True]
+    assert found[0].start == pytest.approx(3e-6, abs=0.02e-6)
+    assert found[1].start == pytest.approx(28e-6, abs=0.02e-6)
+
+
+def test_chatter_counts_each_firing():
+    found = steps.count_steps(bench(up_pulses=((3.05e-6, 3.5e-6), (4e-6, 4.2e-6))))
+    assert found[0].push_fires == 2
+    assert not found[0].clean
+    assert found[1].clean
+
+
+def test_wrong_source_fails_the_step():
+    found = steps.count_steps(bench(up_pulses=(), down_pulses=((3.05e-6, 3.5e-6), (28.05e-6, 28.5e-6))))
+    assert (found[0].push_fires, found[0].pull_fires) == (0, 1)
+    assert [step.clean for step in found] == [False, True]
+
+
+def test_swapped_sources_fail_both_steps():
+    found = steps.count_steps(bench(up_pulses=((28.05e-6, 28.5e-6),), down_pulses=((3.05e-6, 3.5e-6),)))
+    assert [step.clean for step in found] == [False, False]
+
+
+def test_error_left_outside_the_window():
+    found = steps.count_steps(bench(final_up=1.25))
+    assert found[0].final_error == pytest.approx(0.15)
+    assert not found[0].clean
+    found = steps.count_steps(bench(final_down=0.55))
+    assert found[1].final_error == pytest.approx(-0.15)
+    assert not found[1].clean
+
+
+def test_error_inside_the_window_either_sign():
+    found = steps.count_steps(bench(final_up=1.45, final_down=0.35))
+    assert [step.clean for step in found] == [True, True]
+
+
+def test_pulse_before_the_step_is_not_counted_in_it():
+    found = steps.count_steps(bench(up_pulses=((1e-6, 1.2e-6), (3.05e-6, 3.5e-6))))
+    assert found[0].push_fires == 1
+
+
+def test_threshold_follows_the_supply():
+    table = bench()
+    table["v(up)"] = table["v(up)"] * 0.4
+    found = steps.count_steps(table)
+    assert found[0].push_fires == 0
+
+
+def test_flat_command_fails():
+    table = bench()
+    table["v(vcmd)"] = numpy.full_like(table["time"], 0.9)
+    with pytest.raises(steps.BadWaveform):
+        steps.count_steps(table)
+
+
+def test_reads_a_written_file(tmp_path):
+    table = bench()
+    path = tmp_path / "system.dat"
+    names = list(steps.COLUMNS)
+    rows = numpy.column_stack([table[name] for name in names])
+    numpy.savetxt(path, rows, header=" ".join(names), comments="")
+    found = steps.count_steps(steps.read_table(path))
+    assert sum(step.clean for step in found) == 2
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(steps.BadWaveform):
+        steps.read_table(tmp_path / "absent.dat")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(steps.BadWaveform):
+        steps.read_table(CASES / "steps_garbled.dat")
+
+
+def test_missing_column_fails():
+    with pytest.raises(steps.BadWaveform):
+        steps.read_table(CASES / "steps_no_sense.dat")
+
+
+def test_command_line_fails_on_garbled_input(capsys):
+    assert steps.main([str(CASES / "steps_garbled.dat")]) == 1
+    assert "clean_steps" not in capsys.readouterr().out
