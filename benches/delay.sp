@@ -21,8 +21,8 @@ vstep cmd_src ramp pwl(0 {level} 3u {level} 3.002u {level+step_push} 4u {level+s
 .control
 tran 5n 13u
 let error = v(vcmd)-v(vsns)
-meas tran t_push when v(up)=vhalf rise=1
-meas tran t_pull when v(dn)=vhalf rise=1
+meas tran t_push when v(up)=vhalf rise=1 td=2u
+meas tran t_pull when v(dn)=vhalf rise=1 td=8u
 meas tran found_push find error at=t_push
 meas tran found_pull find error at=t_pull
 let half_push = (found_push+0.05)/2
@@ -41,19 +41,19 @@ reset
 tran 0.1n 8u
 let error = v(vcmd)-v(vsns)
 let reverse = -error
-meas tran from_push when error=$half_push rise=1
-meas tran to_push when v(up)=vhalf rise=1
-meas tran from_pull when reverse=$half_pull rise=1
-meas tran to_pull when v(dn)=vhalf rise=1
+meas tran from_push when error=$half_push rise=1 td=2.9u
+meas tran to_push when v(up)=vhalf rise=1 td=2.9u
+meas tran from_pull when reverse=$half_pull rise=1 td=5.9u
+meas tran to_pull when v(dn)=vhalf rise=1 td=5.9u
 let delay_push_ns = 1e9*(to_push-from_push)
 let delay_pull_ns = 1e9*(to_pull-from_pull)
 print delay_push_ns delay_pull_ns
 
 * release when each step returns to zero error
-meas tran back_push when error=$half_push fall=1
-meas tran off_push when v(up)=vhalf fall=1
-meas tran back_pull when reverse=$half_pull fall=1
-meas tran off_pull when v(dn)=vhalf fall=1
+meas tran back_push when error=$half_push fall=1 td=3.9u
+meas tran off_push when v(up)=vhalf fall=1 td=3.9u
+meas tran back_pull when reverse=$half_pull fall=1 td=6.9u
+meas tran off_pull when v(dn)=vhalf fall=1 td=6.9u
 let release_push_ns = 1e9*(off_push-back_push)
 let release_pull_ns = 1e9*(off_pull-back_pull)
 print release_push_ns release_pull_ns

@@ -8,6 +8,8 @@ vsns sns_src 0 {level}
 viout iout 0 {level}
 vcmd cmd_src 0 {level}
 
+* Gear integration, because trapezoidal ringing after EN falls swamps the leakage
+.option method=gear
 .save i(vdd)
 .tran 10n 20u
 

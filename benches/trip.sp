@@ -17,10 +17,10 @@ tran 5n 37u
 let error = v(vcmd)-v(vsns)
 
 * trip and release of each side
-meas tran t_push_on when v(up)=vhalf rise=1
-meas tran t_push_off when v(up)=vhalf fall=1
-meas tran t_pull_on when v(dn)=vhalf rise=1
-meas tran t_pull_off when v(dn)=vhalf fall=1
+meas tran t_push_on when v(up)=vhalf rise=1 td=3u
+meas tran t_push_off when v(up)=vhalf fall=1 td=3u
+meas tran t_pull_on when v(dn)=vhalf rise=1 td=20u
+meas tran t_pull_off when v(dn)=vhalf fall=1 td=20u
 meas tran push_on find error at=t_push_on
 meas tran push_off find error at=t_push_off
 meas tran pull_on find error at=t_pull_on

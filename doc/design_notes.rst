@@ -1,0 +1,133 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause
+and the fix that is now in the netlist. Figures are schematic figures from
+the block's own trial decks unless a bench is named.
+
+Buck bench
+----------
+
+The bench values of the plan (4.7 nF, 1.3 mH, 5.3 kOhm, Q of 10) were run
+once with the ideal enhancer of ``benches/standin.sp`` (100 mV window,
+15 mV hysteresis, 50 ns delay). ``make standin`` printed::
+
+    standin_9p0ma:  step up clean (final error 12.4 mV), step down clean (-16.1 mV), clean_steps = 2
+    standin_11p4ma: step up clean (final error 20.6 mV), step down clean (-16.9 mV), clean_steps = 2
+
+The values are kept. With the same stand-in at 12.5 mA, 3.3 nF (L scaled
+to keep the balance) chattered 40 times on the step up and 2.2 nF
+oscillated at 9 mA, which is why the pin table states a minimum output
+capacitance.
+
+Level shifter
+-------------
+
+Shift ratio set by width
+  A 5 um shift device against a 3.25 um diode gave 1.32 times the
+  reference, not 1.54, because the two widths fall in different model bins.
+  The ratio is now set by counting identical 1 um by 2 um units (5 of them
+  against 3 in the diode).
+
+Slow shift gate line
+  With L = 4 devices the shift gate line held 0.85 pF, which the 1 uA
+  reference needed about 0.5 us to charge. L = 2 units bring it to about
+  0.2 pF.
+
+Shift set from the hysteresis alone
+  With a shift of a sixth of the hysteresis below 33.3 mV (30 mV at the
+  tap) the trip bench gave 92 mV at tt. The comparator's growing trip does
+  not sit at half its hysteresis, because the gain stage fires slightly
+  before the latch does. The shift was raised to 33 mV (5:3 units), which
+  gives 101.8 to 104.6 mV over the three corners.
+
+Bias
+----
+
+Pass device as one wide device
+  A single W = 16 pass device carried 22% less current per micron than the
+  W = 4 copies, so every output carried 1.28 uA. The pass device is now four
+  unit instances, the same unit as every copy on the master gate.
+
+Ready comparator current
+  The first stage of the ready comparator cannot rise above its tail, so
+  the inverter after it drew 1.1 uA of through-current. A common-source
+  stage with a 0.09 uA load now restores the rails.
+
+Power-down leakage of the ready path
+  Two comparator nodes floated in power-down and the inverter drew 0.25 uA.
+  Both are now parked at a rail.
+
+Start-up overshoot
+  The injector was released from the slow NMOS gate line, after the
+  resistor voltage had already passed VREF, so it reached 1.3 to 1.5 V for
+  about 100 ns. A small copy of the master gate on its own diode now
+  releases it, and the peak is 0.74 V (0.92 V at ff_hot).
+
+Loop break at the pass gates alone
+  Breaking only the pass devices' gates left a second loop closed through
+  the op-amp tail, which hangs on the same gate line, and read 180 degrees
+  at DC. The loop bench now breaks every gate on the master gate line.
+
+Miller capacitor
+  Without compensation the loop margin is -10 to -23 degrees. 32 fF gave
+  22 to 26 degrees, 72 fF gave 55 degrees, and the 128 fF MIM gives 70
+  degrees or more.
+
+AC operating point at ss_cold
+  ngspice fell back to a transient operating point for the broken loop
+  even with node sets. The loop bench raises itl1 and compares the AC
+  operating point with the settled transient (within 10 mV).
+
+Comparator
+----------
+
+Pair in triode at a low tap
+  With the pair's wells on its sources and long loads at a high Vgs, dm
+  never latched low at ff_hot with a low tap. The wells are now on VDD,
+  whose body effect adds Vsg where the tap is low, and the loads are wider
+  and shorter.
+
+Long-channel pair threshold
+  The kit's long-channel pfet |Vth| is about 1.06 V, so an L = 1.5 pair put
+  the tail above 1.62 V at a 0.5 V tap in ss_cold. The pair is now L = 0.5
+  at W/L 120.
+
+First delay of 47 to 50 ns
+  dm had to climb from its low level to the gain device's threshold on the
+  overdrive current alone. The tail was raised to about 6 uA, the loads
+  lightened, and the gain device made short and wide with a 0.4 uA source.
+
+Hysteresis lost to the gain stage
+  The lower gain-stage threshold fired before the latch point and left
+  2.5 mV of hysteresis at ff_hot. The cross-to-diode ratio was raised from
+  1.067 to 1.1.
+
+Power-down leakage
+  The output PMOS at L = 0.15 leaked 37 nA at ff_hot and a floating dm left
+  the gain device partly on (72 to 78 nA per comparator). The PMOS is now
+  L = 0.5, dp and dm are clamped, and the tail has a series switch, which
+  brings it below 1 nA.
+
+Load mismatch
+  The loads dominated the offset (trip sigma 2.86 mV at the tap). Only the
+  mirror from dp to dm, which sets the growing trip, was enlarged, giving
+  1.85 mV.
+
+Slow comparator wake-up
+  L = 1 mirrors put 0.47 pF on IB, which took 310 to 375 ns to settle. L =
+  0.5 mirrors bring IB to 135 fF and the wake-up to 84 to 119 ns.
+
+Benches
+-------
+
+Wake glitch read as a trip
+  The first delay run measured the first rising edge of UP, which came
+  from a wake-up glitch of a block still in progress, and printed a
+  negative delay. Every edge measure of the delay and trip benches now
+  starts after the ramp or step that it belongs to.
+
+Power-down current ringing
+  With trapezoidal integration the supply current rang by about 1 uA for
+  tens of microseconds after EN fell. The supply bench uses Gear
+  integration.

@@ -1,0 +1,66 @@
+* comparator
+.subckt comparator VDD VSS EN INP INM IB OUT
+
+* bias mirror
+* Wide in weak inversion, so that the 6 uA tail stays saturated near 0.1 V at a 0.5 V tap in ss_cold.
+* L is 0.5 to keep IB light. At L 1 the 1 uA reference needed 0.3 us to pull IB down from VDD at wake-up.
+xmref IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail ts IB VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58
+* Series switch stacks a second off device under the wide tail in power down.
+xmten tail enb ts VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input pair, two units a side for the common-centroid quad
+* Wells go to VDD: the body effect raises Vsg at a low tap, where the pair needs drain headroom, and costs little at a high tap.
+* W/L 120 keeps the pair in weak inversion. 30 um2 a side gives 1.5 mV of sigma.
+xmp1 dp INP tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xmp2 dp INP tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xmm1 dm INM tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xmm2 dm INM tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=4.35 as=8.7 pd=30.58 ps=61.16
+
+* loads
+* Narrow and long, so that their offset is divided by gm,n/gm,p. Vgs at the full tail current must stay below the pair's Vsg at a 0.1 V tap hot.
+* The mirror from dp to dm (xmdp, xmxm) sets the growing trip, so it gets the area. The devices on dm stay small, because dm is the node that must rise.
+* Each cross device is about 7% wider than its diode, which sets the hysteresis at about 2.5 mV per 0.02 um of W.
+xmdp dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmxm dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.96 l=3 ad=0.278 as=0.278 pd=2.5 ps=2.5
+xmdm dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.66 l=2 ad=0.191 as=0.191 pd=1.9 ps=1.9
+
+* gain stage
+* 0.4 uA, drawn only while OUT is high
+xmgp stage IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* Short and wide for the lowest threshold, so that dm has less to climb before the stage trips.
+xmgn stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output inverter
+xmon OUT stage VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Long PMOS, since it is the off device in power down and leaks about 40 nA at ff_hot with L 0.15.
+xmop OUT stage VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* power down
+* Parking IB at VDD turns off the tail and the stage source. Pulling stage high holds OUT low.
+xmsb IB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmss stage EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmin enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmip enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Clamp both preamp nodes, because a floating dm leaves the gain device partly on.
+xmcp dp enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcm dm enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads
+cwdp dp VSS 2f
+cwdm dm VSS 2f
+cwtail tail VSS 3f
+cwstage stage VSS 1f
+.ends comparator
+
+* node loads, tt, 1.8 V, 0.17 V taps, wire loads included
+* node   C at rest   C at trip   current at rest        current fired
+* IB     135 fF      134 fF      1.0 uA                 1.0 uA
+* ts     170 fF      173 fF      5.9 uA                 5.9 uA
+* tail   210 fF      211 fF      5.9 uA                 5.9 uA
+* dp     53 fF       36 fF       3.6 uA                 0
+* dm     36 fF       40 fF       2.3 uA                 5.9 uA
+* stage  13 fF       12 fF       0                      0.4 uA
+* OUT    1 fF        2.5 fF      0                      0
+* enb    12 fF       12 fF       0                      0
