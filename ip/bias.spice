@@ -60,15 +60,17 @@ xsu5 sx pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps
 xsu6 sx sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * replicate the shift current
-* Two stacked units give half a unit, 0.5 uA. The resistor puts VREF on vp at 90% of that.
-xrp1 rp1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrp2 vp pg rp1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrr vp VSS VSS sky130_fd_pr__res_high_po_0p35 l=1362
+* Two units in parallel, 2 uA, since half a unit from a stack sat in weak inversion and its
+* mismatch alone could hold the flag low. The resistor puts VREF on vp at about 78% of that,
+* which leaves room for the corners and 3 sigma both ways.
+xrp1 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrp2 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrr vp VSS VSS sky130_fd_pr__res_high_po_0p69 l=824
 
 * compare the replica with VREF
 xkt kt pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xkla ka ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xklb kb ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The first stage cannot rise above its tail, so a common-source stage restores the rails.
