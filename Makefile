@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/arnbb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: main test pytest signoff standin clean
+.PHONY: main test pytest signoff standin plots clean
 
 # whole macro in the buck bench at typical
 main:
@@ -24,6 +24,11 @@ standin:
 	mkdir -p build/standin
 	cd build/standin && ngspice -b ../../benches/standin.sp > standin.log
 	$(PYTHON) -m arnbb.steps build/standin/standin_9p0ma.dat build/standin/standin_11p4ma.dat
+
+# datasheet plot from the main job's waveforms
+plots: main
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m arnbb.plots build/main/spec/system/tt/system.dat doc/system_tt.png
 
 clean:
 	rm -rf build

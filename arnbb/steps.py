@@ -1,5 +1,6 @@
 """Step counting for the buck bench"""
 
+import math
 import os
 import sys
 from dataclasses import dataclass
@@ -23,6 +24,7 @@ class Step:
     push_fires: int
     pull_fires: int
     final_error: float
+    swing_past: float
 
     @property
     def clean(self):
@@ -87,12 +89,21 @@ def count_steps(table):
     steps = []
     for number, (begin, rising) in enumerate(starts):
         end = starts[number + 1][0] if number + 1 < len(starts) else len(time)
+        error = command[begin:end] - sense[begin:end]
+
+        # swing past zero error toward the other trip, after the right source first fired
+        edges = push_edges if rising else pull_edges
+        fired = edges[(edges >= begin) & (edges < end)]
+        after = error[fired[0] - begin:] if len(fired) else error[:0]
+        swing = float(-after.min() if rising else after.max()) if len(after) else math.nan
+
         steps.append(Step(
             start=float(time[begin]),
             rising=rising,
             push_fires=int(numpy.count_nonzero((push_edges >= begin) & (push_edges < end))),
             pull_fires=int(numpy.count_nonzero((pull_edges >= begin) & (pull_edges < end))),
             final_error=float(command[end - 1] - sense[end - 1]),
+            swing_past=swing,
         ))
     return steps
 
@@ -103,7 +114,11 @@ def report(path):
         side = "up" if step.rising else "down"
         print(f"step {number} ({side} at {step.start * 1e6:.2f} us): push fired {step.push_fires}, "
               f"pull fired {step.pull_fires}, final error {step.final_error * 1000:.1f} mV, "
-              f"{'clean' if step.clean else 'not clean'}")
+              f"swing past zero {step.swing_past * 1000:.1f} mV, {'clean' if step.clean else 'not clean'}")
+    for side, rising in (("up", True), ("down", False)):
+        swings = [step.swing_past for step in steps if step.rising == rising and not math.isnan(step.swing_past)]
+        if swings:
+            print(f"swing_past_{side}_mv = {max(swings) * 1000:.2f}")
     print(f"steps = {len(steps)}")
     print(f"clean_steps = {sum(step.clean for step in steps)}")
 

@@ -112,3 +112,29 @@ def test_missing_column_fails():
 def test_command_line_fails_on_garbled_input(capsys):
     assert steps.main([str(CASES / "steps_garbled.dat")]) == 1
     assert "clean_steps" not in capsys.readouterr().out
+
+
+def test_swing_past_zero_after_each_source():
+    table = bench()
+    time = table["time"]
+    dip = (time > 3.6e-6) & (time < 3.7e-6)
+    table["v(vsns)"] = numpy.where(dip, 1.44, table["v(vsns)"])
+    bump = (time > 28.6e-6) & (time < 28.7e-6)
+    table["v(vsns)"] = numpy.where(bump, 0.33, table["v(vsns)"])
+    found = steps.count_steps(table)
+    assert found[0].swing_past == pytest.approx(0.04)
+    assert found[1].swing_past == pytest.approx(0.07)
+
+
+def test_swing_before_the_source_fires_is_not_counted():
+    table = bench(up_pulses=((3.8e-6, 3.9e-6),))
+    time = table["time"]
+    early = (time > 3.5e-6) & (time < 3.6e-6)
+    table["v(vsns)"] = numpy.where(early, 1.50, table["v(vsns)"])
+    found = steps.count_steps(table)
+    assert found[0].swing_past == pytest.approx(-0.01)
+
+
+def test_swing_is_unknown_without_a_firing():
+    found = steps.count_steps(bench(up_pulses=()))
+    assert numpy.isnan(found[0].swing_past)
