@@ -45,9 +45,14 @@ xdn ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * L = 4 NMOS sinks hold their current within 4% from 0.7 V to VDD.
 xocu IBCU ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xocd IBCD ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xols IBLS ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xosp IBSP ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xosn IBSN pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* hand pg to the shift sources
+* The level shifter copies pg directly, because each mirror stage in between added its own
+* mismatch to the window. The poly link carries no current and keeps pg internal to the
+* bias, where its loop is broken for the stability run.
+xrl IBLS pg VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 
 * start the loop
 * A small copy of pg on its own diode (sx) turns the injector off early. Sensing the
