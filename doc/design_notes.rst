@@ -34,6 +34,17 @@ Slow shift gate line
   reference needed about 0.5 us to charge. L = 2 units bring it to about
   0.2 pF.
 
+Trip sigma from the shift copy chain
+  The first whole run gave a trip sigma of 9 to 11 mV at the input, so
+  mean plus 3 sigma reached 133 to 139 mV. Runs with one block's mismatch
+  switched off at a time showed the shift current as the main term (about
+  11 mV), because it passed through four mirror stages whose PMOS devices
+  sit near weak inversion, where a threshold mismatch becomes several
+  percent of current. The shift sources now copy the bias master gate
+  directly, each as five parallel stacks of three master units (5/3 of the
+  unit current). The shift share fell to about 3 mV and the trip sigma to
+  6.5 to 8.7 mV.
+
 Shift set from the hysteresis alone
   With a shift of a sixth of the hysteresis below 33.3 mV (30 mV at the
   tap) the trip bench gave 92 mV at tt. The comparator's growing trip does
@@ -69,6 +80,15 @@ Loop break at the pass gates alone
   the op-amp tail, which hangs on the same gate line, and read 180 degrees
   at DC. The loop bench now breaks every gate on the master gate line.
 
+Ready held low by mismatch
+  The first whole run lost 4 of 30 trip samples at ss_cold, in which the
+  ready flag never rose, so nothing fired. The replica was half a unit from
+  a stack of two units, in weak inversion at -40 C, into a 0p35 resistor
+  whose corner spread put the threshold at 94% of final at ss_cold. One
+  sample's replica sat 13% low. The replica is now two parallel units into
+  a 0p69 resistor with the threshold at 78% (77 to 79% over the corners),
+  and the four samples raise ready.
+
 Miller capacitor
   Without compensation the loop margin is -10 to -23 degrees. 32 fF gave
   22 to 26 degrees, 72 fF gave 55 degrees, and the 128 fF MIM gives 70
@@ -78,6 +98,41 @@ AC operating point at ss_cold
   ngspice fell back to a transient operating point for the broken loop
   even with node sets. The loop bench raises itl1 and compares the AC
   operating point with the settled transient (within 10 mV).
+
+Sources
+-------
+
+Pull cascode without headroom
+  Biasing the pull switch as a cascode near 0.95 V needs a low-impedance
+  gate driver whose own gate sits near 1.6 V, which a 1.62 V supply cannot
+  give. The pull switch is now driven to VDD and the pull reference drain
+  follows IOUT through a replica switch, as on the push side. The sink
+  current moves by under 1% from 0.5 to 1.3 V at every corner.
+
+Width-scaled copies
+  A narrow PMOS carried up to 45% more current per micron than a wide one
+  at L = 2, and a single wide output device carried 40% less per micron
+  than the 0.9 um reference. The large devices are now fingers of the
+  reference width, and bias copies are units of one 2/2 device.
+
+Model bins at L = 2
+  PMOS and NMOS at L = 2 with fingers of 1 to 2 um stopped with "Vsat/Pclm
+  not positive". They are drawn as m copies instead.
+
+Pull current oscillation
+  The pull source swung between 8.6 and 15.7 mA because the wake-up boost
+  mirrors coupled back into the bias diodes through their gate-drain
+  capacitance. The boosts are now long-channel devices switched from logic.
+
+Early ready from the sources
+  The gate monitors floated while EN was low, so the ready latch could set
+  before the gates had settled. Both monitors are parked at "not ready"
+  while EN is low.
+
+Power-down current
+  The wake-up boosts fought the park devices (119 uA at ff_hot), and off
+  PMOS logic at L = 0.15 leaked 57 nA per um there (0.75 uA). The boosts are
+  gated by EN and the logic PMOS devices are L = 0.25.
 
 Comparator
 ----------
@@ -126,6 +181,19 @@ Wake glitch read as a trip
   from a wake-up glitch of a block still in progress, and printed a
   negative delay. Every edge measure of the delay and trip benches now
   starts after the ramp or step that it belongs to.
+
+Current read on an ideal source
+  In the drive bench the current through the ideal source that holds IOUT
+  alternated by about 0.8% from one time point to the next, and single
+  point reads were off by up to 6%. IOUT is fed through 1 ohm and each
+  figure is a 20 or 40 ns mean.
+
+Loop operating point in a latch
+  The loop bench compared every node of the broken cell with the settled
+  transient and stopped on a node between two off devices of the ready
+  latch, which holds whatever charge the transient left. It now compares
+  the loop node and the nets that set the macro's state (ready, switch
+  lines and flags).
 
 Power-down current ringing
   With trapezoidal integration the supply current rang by about 1 uA for

@@ -28,7 +28,7 @@ signoff/arnbb.toml`` unless another run is named.
        (4.7 nF, 1.3 mH, 5.3 kOhm). The values were run with the ideal
        enhancer at 9.0 and 11.4 mA and kept.
      - ``make standin``: 2 clean steps at both currents (design notes).
-       system bench, rows function_typical and function.
+       System bench: 2 clean steps at every corner.
    * - R2
      - A 1:3800 mirror gate of about 15 pF held only by its 2.5 uA diode.
        Closing the switch dumps about 1 pC onto it, so the push starts near
@@ -38,18 +38,20 @@ signoff/arnbb.toml`` unless another run is named.
        reference's excess current six times onto the gate, with a switched
        wake-up boost. The drive bench prints the mean over the first 100 ns
        and the current at 500 ns.
-     - drive bench: 12.8 to 16.7 mA mean over the first 100 ns, within
-       10% of the settled figure at 500 ns (printed, not gated).
+     - Drive bench: 12.8 to 16.7 mA mean over the first 100 ns, 9.1 to
+       10.6 mA at 500 ns (printed, not gated). Wake-up 0.63 us at worst.
    * - R3
      - A ready flag at half the bias current lets an error of +60 mV,
        inside the final window, fire the push source, because the window
        scales with the bias current.
      - Blocks wakeup_quiet
-     - Ready waits for a replica of the shift current at 90% of its final
-       value (a replica current into a scaled resistor, compared with VREF)
-       and for both mirror gates to be within about 15% of final, then a
-       delay of about 170 ns.
-     - wake bench at 0, +60 and -60 mV: misfires row.
+     - Ready waits for a replica of the shift current (a replica current
+       into a scaled resistor, compared with VREF) and for both mirror
+       gates to be within about 15% of final, then a delay of about
+       170 ns. The replica threshold is 78% rather than 90%, because at 90%
+       the corner spread and mismatch held ready low in some samples
+       (design notes).
+     - Wake bench at 0, +60 and -60 mV: no misfire at any corner.
    * - R4
      - Source current at ff_hot: VREF/R gives 11.3 mA, and a drain term
        over 0.27 to 1.43 V adds about 13% at 0.5 V out, so the push reaches
@@ -59,7 +61,8 @@ signoff/arnbb.toml`` unless another run is named.
        IOUT through replica switches. A pull cascode was tried and had no
        headroom at 1.62 V (design notes), so the pull side uses the same
        scheme as the push side.
-     - drive bench at 0.5, 0.9 and 1.3 V at every corner.
+     - Drive bench at 0.5, 0.9 and 1.3 V at every corner: push 8.91 to
+       10.52 mA, pull 9.26 to 9.85 mA.
    * - R5
      - Preamp loads sized like the pair put about 95 fF on each preamp
        output, so the preamp alone takes 40 to 62 ns.
@@ -67,14 +70,17 @@ signoff/arnbb.toml`` unless another run is named.
      - Long, narrow loads, a 6 uA tail and a short, wide gain device. The
        preamp nodes are 36 to 53 fF, above the 20 fF aim, and the
        comparator file lists each node's capacitance and current.
-     - delay bench at both levels and every corner.
+     - Delay bench at both levels and every corner: 38.8 ns at worst
+       (ss_cold, level 1.3 V). The 25 ns stretch goal is missed (30.0 ns
+       at tt).
    * - R6
      - A trip budget of 28.2 mV against 30 mV leaves too little for the
        scatter of a 30-sample sigma.
      - Risks the trip rows
      - Design sigma held near 6 mV at the input. The comparator came out
        at 1.85 mV at the tap (5.5 mV at the input), a little over its share.
-     - trip bench, 30 samples, every corner and both levels.
+     - Trip bench, 30 samples, every corner and both levels: mean ± 3
+       sigma within 75.6 to 128.6 mV. The 300-sample run is not made yet.
    * - R7
      - At a 0.10 V tap in ss_cold the PMOS input is in triode, and a
        strong-inversion shift sink near ground loses current.
@@ -84,14 +90,16 @@ signoff/arnbb.toml`` unless another run is named.
        low-tap point is hot at 1.62 V (0.11 V of Vsd) and the worst tail
        point is ss_cold at a 0.5 V tap (0.06 to 0.08 V, under the 0.1 V
        aim).
-     - trip and delay benches at level 0.5, system bench at 0.4 V.
+     - Trip and delay benches at level 0.5, system bench at 0.4 V: met.
+       The tail shortfall is listed in signoff/pending.
    * - R8
      - An NMOS pass device under a PMOS master diode cannot put 0.6 V
        across the resistor hot at 1.62 V.
      - Risks bias_startup and every bias-derived row
      - The op-amp's second stage is the PMOS device that drives the
        resistor, and its gate is the master gate.
-     - startup and loop benches at every corner.
+     - Startup bench 0.9994 to 0.9998, V-to-I loop margin 69.6 degrees
+       at worst.
    * - R9
      - The 1:3800 mirror ratio has a mismatch sigma near 9% (PMOS), so a
        3-sigma part misses 10 mA within 25%.
@@ -122,13 +130,15 @@ signoff/arnbb.toml`` unless another run is named.
      - The loop bench breaks each buffer loop at its reference gate, with
        the source on and off, beside the V-to-I loop, and reports the
        lowest margin.
-     - loop bench, row bias_stability.
+     - Loop bench, row bias_stability: lowest margin 56.8 degrees (pull
+       buffer with the source on, ss_cold).
    * - R13
      - Nothing bounds the output capacitor from below. With 2.2 nF the
        release delay carries the output past the opposite trip, and the
        macro oscillates at 10 mA.
      - Blocks the function with a small capacitor
-     - The pin table states the minimum output capacitance, computed from
-       the largest source current, the longest release delay and the
-       narrowest window.
-     - system bench at that value (see the README).
+     - The pin table states a minimum output capacitance of 5.6 nF:
+       12.5 mA times a 64 ns effective release delay over a 142 mV window
+       (3 sigma).
+     - Row function_min_output_cap, the system bench at 5.6 nF at every
+       corner: 2 clean steps.
