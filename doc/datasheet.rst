@@ -97,7 +97,7 @@ Curves
 .. figure:: system_tt.png
 
    The whole macro in the buck bench at tt, stepping VCMD from 0.4 to 1.4 V
-   and back (``signoff run``, system bench, schematic). The push source
+   and back (system bench at tt, schematic, drawn by ``make plots``). The push source
    fires once on the rising step and the pull source once on the falling
    step. The slow ripple afterwards is the ringing of the bench's LC, whose
    Q is 10.

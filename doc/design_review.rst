@@ -121,8 +121,9 @@ signoff/arnbb.toml`` unless another run is named.
      - Risks every bias-derived row at the crossings
      - The first stage is a symmetrical OTA whose NMOS diode loads are
        mirrored to the master gate, with a short, wide pair.
-     - startup bench at ff, -40 C, 1.98 V and at ss, 85 C, 1.62 V (run
-       once outside CI): 0.9998 both.
+     - Row bias_startup_crossings, the startup bench at -40 and 85 C at
+       each corner's supply, so also ff at -40 C and 1.98 V and ss at 85 C
+       and 1.62 V: 0.9994 to 0.9998.
    * - R12
      - The feedback loops around the mirror gate buffers had no stability
        check, and a rough estimate gave under 10 degrees.

@@ -34,6 +34,7 @@ Every figure below is a schematic figure from the whole-macro benches, taken fro
 | Clean steps in the buck bench, every corner | ≥ 2 | 2 | every corner | schematic |
 | Clean steps with the minimum output capacitor (5.6 nF) | ≥ 2 | 2 | every corner | schematic |
 | Bias start-up, resistor voltage over VREF | 0.95 to 1.05 | 0.9994 to 0.9998 | ff_hot | schematic |
+| Bias start-up at -40 and 85 C at each corner's supply | 0.95 to 1.05 | 0.9994 to 0.9998 | ff_hot, 85 C | schematic |
 | Phase margin, lowest of the V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 56.8° | ss_cold (pull buffer, source on) | schematic |
 | Model delay against the transistors | ≤ 20% | not measured | | model not built |
 | Stretch: detection delay at tt | ≤ 25 ns | 30.0 ns (missed) | tt, level 1.3 V | schematic |
