@@ -90,19 +90,20 @@ def count_steps(table):
     for number, (begin, rising) in enumerate(starts):
         end = starts[number + 1][0] if number + 1 < len(starts) else len(time)
         error = command[begin:end] - sense[begin:end]
+        pushes = push_edges[(push_edges >= begin) & (push_edges < end)]
+        pulls = pull_edges[(pull_edges >= begin) & (pull_edges < end)]
 
         # swing past zero error toward the other trip, after the right source first fired
-        edges = push_edges if rising else pull_edges
-        fired = edges[(edges >= begin) & (edges < end)]
+        fired = pushes if rising else pulls
         after = error[fired[0] - begin:] if len(fired) else error[:0]
         swing = float(-after.min() if rising else after.max()) if len(after) else math.nan
 
         steps.append(Step(
             start=float(time[begin]),
             rising=rising,
-            push_fires=int(numpy.count_nonzero((push_edges >= begin) & (push_edges < end))),
-            pull_fires=int(numpy.count_nonzero((pull_edges >= begin) & (pull_edges < end))),
-            final_error=float(command[end - 1] - sense[end - 1]),
+            push_fires=len(pushes),
+            pull_fires=len(pulls),
+            final_error=float(error[-1]),
             swing_past=swing,
         ))
     return steps
