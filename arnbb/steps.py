@@ -66,7 +66,7 @@ def step_starts(command):
     """Indices where the command leaves its old level by a share of its swing, and the direction."""
     low, high = float(command.min()), float(command.max())
     swing = high - low
-    if swing < 2 * WINDOW_V:
+    if swing < WINDOW_V:
         raise BadWaveform(f"the command swings only {swing * 1000:.1f} mV, so it holds no step")
     above_low = command > low + START_SHARE * swing
     below_high = command < high - START_SHARE * swing

@@ -2,9 +2,10 @@ arnbb system bench
 .include macro.inc
 .include buck.inc
 
-* enable, then a 0.4 to 1.4 V envelope step and back with 2 ns edges
+* enable, then an envelope step and back with 2 ns edges
+.param cmd_from=0.4 cmd_to=1.4
 ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
-vcmd cmd_src 0 pwl(0 0.4 3u 0.4 3.002u 1.4 28u 1.4 28.002u 0.4)
+vcmd cmd_src 0 pwl(0 {cmd_from} 3u {cmd_from} 3.002u {cmd_to} 28u {cmd_to} 28.002u {cmd_from})
 
 * output node: source current joins at the capacitor, sense line taps it
 rtrace iout vout 0.1

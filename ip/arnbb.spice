@@ -14,10 +14,10 @@ xdrv VDD VSS EN rdy cu cd push pull UP DN driver
 xsrc VDD VSS EN push pull ibsp ibsn IOUT sok sources
 
 * wire loads
-cw1 cmdu VSS 15f
-cw2 snsu VSS 15f
-cw3 cmdd VSS 15f
-cw4 snsd VSS 15f
+cw1 cmdu VSS 30f
+cw2 snsu VSS 30f
+cw3 cmdd VSS 30f
+cw4 snsd VSS 30f
 cw5 cu VSS 5f
 cw6 cd VSS 5f
 cw7 push VSS 20f
