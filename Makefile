@@ -5,7 +5,9 @@ PYTHON ?= python3
 CONFIG := signoff/arnbb.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: main test pytest signoff standin plots clean
+.SECONDEXPANSION:
+
+.PHONY: main test pytest signoff standin plots layout clean
 
 # whole macro in the buck bench at typical
 main:
@@ -18,6 +20,17 @@ pytest:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# drawn core, one folder a cell so that generated subcells never collide
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := bias level_shift comparator
+
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).mag)
+
+build/layout/%.mag: layout/$$(notdir $$*).tcl
+	rm -rf $(dir $@) && mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
+	test -s $@ || { tail -20 $(dir $@)magic.log; exit 1; }
 
 # buck bench with the ideal enhancer at both current extremes
 standin:

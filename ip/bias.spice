@@ -70,7 +70,15 @@ xsu6 sx sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 * which leaves room for the corners and 3 sigma both ways.
 xrp1 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrp2 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrr vp VSS VSS sky130_fd_pr__res_high_po_0p69 l=824
+* eight 103 um units in series, drawn side by side
+xrr1 vp rr1 VSS sky130_fd_pr__res_high_po_0p69 l=103
+xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po_0p69 l=103
+xrr3 rr2 rr3 VSS sky130_fd_pr__res_high_po_0p69 l=103
+xrr4 rr3 rr4 VSS sky130_fd_pr__res_high_po_0p69 l=103
+xrr5 rr4 rr5 VSS sky130_fd_pr__res_high_po_0p69 l=103
+xrr6 rr5 rr6 VSS sky130_fd_pr__res_high_po_0p69 l=103
+xrr7 rr6 rr7 VSS sky130_fd_pr__res_high_po_0p69 l=103
+xrr8 rr7 VSS VSS sky130_fd_pr__res_high_po_0p69 l=103
 
 * compare the replica with VREF
 xkt kt pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -119,9 +127,4 @@ xpd8 ka enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xpd9 kb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd10 kn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire loads
-cw1 pg VSS 20f
-cw2 vr VSS 10f
-cw3 ng VSS 10f
-cw4 tail VSS 5f
 .ends bias

@@ -1,0 +1,38 @@
+bias start-up from a supply ramp, bias alone
+.include ../ip/bias.spice
+
+* ramp the supply from zero, EN and SOK tied to it
+vsup vdd 0 pwl(0 0 3u {vdd})
+ven en vdd 0
+vsok sok vdd 0
+vref vref 0 {vref}
+
+xdut vdd 0 en vref sok rdy ibcu ibcd ibls ibsp ibsn bias
+
+* comparator bias diodes on IBCU and IBCD
+xcu ibcu ibcu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcd ibcd ibcd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* both shift sources on IBLS, ten stacks of three master units, into one tap
+xls1 stack1 ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls2 stack2 ibls stack1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xls3 shift ibls stack2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rls shift 0 10k
+
+* source bias diodes on IBSP and IBSN
+xsp ibsp ibsp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn ibsn ibsn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* driver inputs on RDY
+xrp rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xrn rdyb rdy 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+
+* start from the zero-current state
+.option method=gear
+.save v(xdut.vr) v(rdy)
+.tran 10n 8u uic
+
+* measure the resistor voltage after settling
+.meas tran vres avg v(xdut.vr) from=7u to=8u
+.meas tran vres_ratio param='vres/vref'
+.end

@@ -1,0 +1,254 @@
+# bias layout
+# Devices sit in one row on y = 0. Gates and the upper resistor and
+# capacitor terminals reach a channel above the row, drains, sources, bodies and the lower
+# terminals a channel below it, each net on its own metal3 track. A net with terminals on
+# both sides joins its two tracks through a metal4 strap right of the row.
+
+set cell bias
+set gap 1.9
+set pitch 1.0
+
+# The input pair is four fingers a side as separate devices, ABAB BABA, because the
+# generator alternates the gate contacts of short multi-finger devices top and bottom.
+# name, generator, parameters, terminals (MOS: drain gate source body; R and C: top bottom)
+set devices {
+  xcc  cap_mim_m3_1  {w 8 l 8}           {pg vr}
+  xcd  cap_mim_m3_1  {w 9 l 9}           {dl VSS}
+  xr1  res_high_po_1p41 {l 130}          {vr r1}
+  xr2  res_high_po_1p41 {l 130}          {r2 r1}
+  xr3  res_high_po_1p41 {l 130}          {r2 r3}
+  xr4  res_high_po_1p41 {l 130}          {r4 r3}
+  xr5  res_high_po_1p41 {l 130}          {r4 VSS}
+  xrr1 res_high_po_0p69 {l 103}          {vp rr1}
+  xrr2 res_high_po_0p69 {l 103}          {rr2 rr1}
+  xrr3 res_high_po_0p69 {l 103}          {rr2 rr3}
+  xrr4 res_high_po_0p69 {l 103}          {rr4 rr3}
+  xrr5 res_high_po_0p69 {l 103}          {rr4 rr5}
+  xrr6 res_high_po_0p69 {l 103}          {rr6 rr5}
+  xrr7 res_high_po_0p69 {l 103}          {rr6 rr7}
+  xrr8 res_high_po_0p69 {l 103}          {VSS rr7}
+  xrl  res_high_po_0p35 {l 3.5}          {IBLS pg}
+  xmp1 pfet {w 4 l 1}                    {vr pg VDD VDD}
+  xmp2 pfet {w 4 l 1}                    {vr pg VDD VDD}
+  xtail pfet {w 4 l 1}                   {tail pg VDD VDD}
+  xmp3 pfet {w 4 l 1}                    {vr pg VDD VDD}
+  xmp4 pfet {w 4 l 1}                    {vr pg VDD VDD}
+  xina1 pfet {w 5 l 0.18}             {da VREF tail tail}
+  xinb1 pfet {w 5 l 0.18}             {db vr tail tail}
+  xina2 pfet {w 5 l 0.18}             {da VREF tail tail}
+  xinb2 pfet {w 5 l 0.18}             {db vr tail tail}
+  xinb3 pfet {w 5 l 0.18}             {db vr tail tail}
+  xina3 pfet {w 5 l 0.18}             {da VREF tail tail}
+  xinb4 pfet {w 5 l 0.18}             {db vr tail tail}
+  xina4 pfet {w 5 l 0.18}             {da VREF tail tail}
+  xla  nfet {w 1 l 3}                    {da da VSS VSS}
+  xma  nfet {w 1 l 3}                    {pc da VSS VSS}
+  xmb  nfet {w 1 l 3}                    {pg db VSS VSS}
+  xlb  nfet {w 1 l 3}                    {db db VSS VSS}
+  xlc  pfet {w 2 l 1}                    {pc pc VDD VDD}
+  xmc  pfet {w 2 l 1}                    {pg pc VDD VDD}
+  xcn  pfet {w 4 l 1}                    {ng pg VDD VDD}
+  xdn  nfet {w 1 l 4}                    {ng ng VSS VSS}
+  xocu nfet {w 1 l 4}                    {IBCU ng VSS VSS}
+  xocd nfet {w 1 l 4}                    {IBCD ng VSS VSS}
+  xosp nfet {w 1 l 4}                    {IBSP ng VSS VSS}
+  xosn pfet {w 4 l 1}                    {IBSN pg VDD VDD}
+  xsu1 pfet {w 0.42 l 8}                 {su1 enb VDD VDD}
+  xsu2 pfet {w 0.42 l 8}                 {su sx su1 VDD}
+  xsu3 nfet {w 0.84 l 1}                 {su sx VSS VSS}
+  xsu4 nfet {w 0.42 l 4}                 {pg su VSS VSS}
+  xsu5 pfet {w 0.42 l 2}                 {sx pg VDD VDD}
+  xsu6 nfet {w 0.42 l 4}                 {sx sx VSS VSS}
+  xrp1 pfet {w 4 l 1}                    {vp pg VDD VDD}
+  xrp2 pfet {w 4 l 1}                    {vp pg VDD VDD}
+  xkt  pfet {w 0.42 l 4}                 {kt pg VDD VDD}
+  xka  pfet {w 5 l 0.5 nf 2}             {ka vp kt kt}
+  xkb  pfet {w 5 l 0.5 nf 2}             {kb VREF kt kt}
+  xkla nfet {w 1 l 2}                    {ka ka VSS VSS}
+  xklb nfet {w 1 l 2}                    {kb ka VSS VSS}
+  xki1 nfet {w 0.42 l 1}                 {kn kb VSS VSS}
+  xki2 pfet {w 0.42 l 4}                 {kn pg VDD VDD}
+  xki3 nfet {w 0.42 l 0.15}              {ok kn VSS VSS}
+  xki4 pfet {w 0.84 l 0.15}              {ok kn VDD VDD}
+  xg1  nfet {w 0.84 l 0.15}              {gb ok g1 VSS}
+  xg2  nfet {w 0.84 l 0.15}              {g1 SOK g2 VSS}
+  xg3  nfet {w 0.84 l 0.15}              {g2 EN VSS VSS}
+  xg4  pfet {w 0.84 l 0.15}              {gb ok VDD VDD}
+  xg5  pfet {w 0.84 l 0.15}              {gb SOK VDD VDD}
+  xg6  pfet {w 0.84 l 0.15}              {gb EN VDD VDD}
+  xd1  pfet {w 0.84 l 0.15}              {d1 gb VDD VDD}
+  xd2  pfet {w 4 l 1}                    {dl pg d1 VDD}
+  xd3  nfet {w 0.84 l 0.15}              {dl gb VSS VSS}
+  xd4  nfet {w 0.42 l 0.15}              {dn dl VSS VSS}
+  xd5  pfet {w 0.84 l 0.15}              {dn dl VDD VDD}
+  xy1  nfet {w 0.42 l 0.15}              {RDY dn VSS VSS}
+  xy2  nfet {w 0.42 l 0.15}              {RDY enb VSS VSS}
+  xy3  pfet {w 1.68 l 0.15}              {y1 enb VDD VDD}
+  xy4  pfet {w 1.68 l 0.15}              {RDY dn y1 VDD}
+  xen1 nfet {w 0.42 l 0.15}              {enb EN VSS VSS}
+  xen2 pfet {w 0.84 l 0.15}              {enb EN VDD VDD}
+  xpd1 pfet {w 0.84 l 0.15}              {pg EN VDD VDD}
+  xpd2 pfet {w 0.84 l 0.15}              {pc EN VDD VDD}
+  xpd10 pfet {w 0.84 l 0.15}             {kn EN VDD VDD}
+  xpd3 nfet {w 0.42 l 0.15}              {da enb VSS VSS}
+  xpd4 nfet {w 0.42 l 0.15}              {db enb VSS VSS}
+  xpd5 nfet {w 0.42 l 0.15}              {ng enb VSS VSS}
+  xpd6 nfet {w 0.42 l 0.15}              {su enb VSS VSS}
+  xpd7 nfet {w 0.42 l 0.15}              {sx enb VSS VSS}
+  xpd8 nfet {w 0.42 l 0.15}              {ka enb VSS VSS}
+  xpd9 nfet {w 0.42 l 0.15}              {kb enb VSS VSS}
+}
+set ports {VDD VSS EN VREF SOK RDY IBCU IBCD IBLS IBSP IBSN}
+
+# place the row
+load $cell -silent
+snap internal
+set x 0
+foreach {name kind params nets} $devices {
+  set generator sky130_fd_pr__[string map {pfet pfet_01v8 nfet nfet_01v8} $kind]
+  set p [sky130::${generator}_defaults]
+  if {[string match *fet $kind]} { set params [concat {topc 1 botc 0 viagb 100} $params] }
+  foreach {key value} $params { dict set p $key $value }
+  box $x 0 $x 0
+  magic::gencell sky130::$generator $name {*}$p
+  select cell $name
+  set x [expr {[lindex [box values] 2] + round($gap * 200)}]
+}
+set row_end $x
+writeall force
+
+# read each instance's terminals back from the written cells
+proc rects {file} {
+  set found {}
+  set layer ""
+  set handle [open $file]
+  foreach line [split [read $handle] \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { lappend found $layer [list $a $b $c $d] }
+  }
+  close $handle
+  return $found
+}
+set handle [open $cell.mag]
+foreach line [split [read $handle] \n] {
+  if {[regexp {^use (\S+)\s+(\S+)} $line -> master inst]} { set masters($inst) $master }
+  if {[regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)} $line -> dx dy]} { set offset($inst) [list $dx $dy] }
+}
+close $handle
+
+set terminals {}
+foreach {name kind params nets} $devices {
+  lassign $offset($name) dx dy
+  set diffc {}; set polyc {}; set guard {}; set viali {}; set mim {}; set via3 {}
+  foreach {layer r} [rects $masters($name).mag] {
+    lassign $r a b c d
+    set center [list [expr {($a + $c) / 2 + $dx}] [expr {($b + $d) / 2 + $dy}]]
+    switch -glob $layer {
+      ndiffc - pdiffc { lappend diffc $center }
+      polycont { lappend polyc $center }
+      metal1 { if {$guard eq "" || $b < [lindex $guard 1]} { set guard [list [expr {$a + $dx - 60}] [expr {$b + 23 + $dy}]] } }
+      viali { lappend viali $center }
+      mimcapcontact { lappend mim $center }
+      via3 { lappend via3 $center }
+    }
+  }
+  switch -glob $kind {
+    *fet {
+      lassign $nets drain gate source body
+      set index 0
+      foreach point [lsort -integer -index 0 $diffc] {
+        lappend terminals [expr {$index % 2 ? $drain : $source}] {*}$point m1 bottom
+        incr index
+      }
+      foreach point $polyc { lappend terminals $gate [lindex $point 0] [expr {[lindex $point 1] + 70}] gate top }
+      lappend terminals $body [lindex $guard 0] [lindex $guard 1] guard bottom
+    }
+    res* {
+      set ends [lsort -integer -index 1 [lrange $viali end-1 end]]
+      lappend terminals [lindex $nets 0] {*}[lindex $ends 1] m1 top [lindex $nets 1] {*}[lindex $ends 0] m1 bottom
+    }
+    cap* {
+      lappend terminals [lindex $nets 0] {*}[lindex $mim 0] m4 top [lindex $nets 1] {*}[lindex $via3 0] m4 bottom
+    }
+  }
+}
+
+# give each net a track in each channel it needs
+select top cell
+lassign [box values] llx lly urx ury
+set top_base [expr {$ury + 400}]
+set bottom_base [expr {$lly - 400}]
+set step [expr {round($pitch * 200)}]
+array set track {}
+foreach {net x y layer side} $terminals {
+  if {![info exists track($side,$net)]} {
+    set count [llength [array names track $side,*]]
+    set track($side,$net) [expr {$side eq "top" ? $top_base + $count * $step : $bottom_base - $count * $step}]
+  }
+  lappend reach($side,$net) $x
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+  box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+  paint $layer
+}
+
+# draw the stubs
+foreach {net x y layer side} $terminals {
+  set ty $track($side,$net)
+  switch $layer {
+    m1 {
+      paint_box via1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+      paint_box metal2 [expr {$x - 20}] $y [expr {$x + 20}] $ty
+      paint_box via2 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+    }
+    guard {
+      paint_box metal1 [expr {$x - 26}] [expr {$y - 23}] [expr {$x + 70}] [expr {$y + 23}]
+      paint_box via1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
+      paint_box metal2 [expr {$x - 20}] $y [expr {$x + 20}] $ty
+      paint_box via2 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+    }
+    gate {
+      paint_box metal1 [expr {$x - 32}] [expr {$y - 70}] [expr {$x + 32}] $y
+      paint_box via1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+      paint_box metal2 [expr {$x - 20}] $y [expr {$x + 20}] $ty
+      paint_box via2 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+    }
+    m4 {
+      paint_box metal4 [expr {$x - 40}] $y [expr {$x + 40}] $ty
+      paint_box via3 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+    }
+  }
+}
+
+# strap nets that use both channels
+set strap [expr {$row_end + 400}]
+foreach key [lsort [array names track top,*]] {
+  set net [string range $key 4 end]
+  if {![info exists track(bottom,$net)]} continue
+  paint_box metal4 [expr {$strap - 40}] $track(bottom,$net) [expr {$strap + 40}] $track(top,$net)
+  foreach side {top bottom} {
+    paint_box via3 [expr {$strap - 40}] [expr {$track($side,$net) - 40}] [expr {$strap + 40}] [expr {$track($side,$net) + 40}]
+    lappend reach($side,$net) $strap
+  }
+  incr strap $step
+}
+
+# draw the tracks and label the ports on them
+foreach key [array names track] {
+  set xs [lsort -integer $reach($key)]
+  set ty $track($key)
+  set right [expr {max([lindex $xs end] + 40, [lindex $xs 0] + 200)}]
+  paint_box metal3 [expr {[lindex $xs 0] - 40}] [expr {$ty - 40}] $right [expr {$ty + 40}]
+  set net [lindex [split $key ,] 1]
+  if {$net in $ports && ![info exists labelled($net)]} {
+    set labelled($net) 1
+    box [expr {[lindex $xs 0] - 40}] [expr {$ty - 40}] [expr {[lindex $xs 0] + 40}] [expr {$ty + 40}]
+    label $net FreeSans 0 0 0 0 c metal3
+    port make
+  }
+}
+
+save $cell
+writeall force
+quit -noprompt
