@@ -138,3 +138,39 @@ def test_swing_before_the_source_fires_is_not_counted():
 def test_swing_is_unknown_without_a_firing():
     found = steps.count_steps(bench(up_pulses=()))
     assert numpy.isnan(found[0].swing_past)
+
+
+def short_bench(low, high, first_pulses, second_pulses, settled_first, settled_second):
+    """A command from low to high at 3 us and back at 28 us, with the sources that fired."""
+    time = numpy.linspace(0, 53e-6, 5301)
+    command = numpy.where((time >= 3e-6) & (time < 28e-6), high, low)
+    sense = numpy.where(time < 3e-6, low, numpy.where(time < 28e-6, settled_first, settled_second))
+    first = sum((pulse(time, *one) for one in first_pulses), numpy.zeros_like(time))
+    second = sum((pulse(time, *one) for one in second_pulses), numpy.zeros_like(time))
+    up, down = (first, second) if high > low else (second, first)
+    return {"time": time, "v(up)": up, "v(dn)": down, "v(vcmd)": command, "v(vsns)": sense, "v(vdd)": numpy.full_like(time, VDD)}
+
+
+def test_step_just_past_the_window_up_first():
+    found = steps.count_steps(short_bench(0.9, 1.02, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 1.01, 0.91))
+    assert [step.rising for step in found] == [True, False]
+    assert [step.clean for step in found] == [True, True]
+
+
+def test_step_just_past_the_window_down_first():
+    found = steps.count_steps(short_bench(0.9, 0.78, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 0.79, 0.89))
+    assert [step.rising for step in found] == [False, True]
+    assert (found[0].push_fires, found[0].pull_fires) == (0, 1)
+    assert (found[1].push_fires, found[1].pull_fires) == (1, 0)
+    assert [step.clean for step in found] == [True, True]
+
+
+def test_short_step_with_the_wrong_source_is_not_clean():
+    found = steps.count_steps(short_bench(0.9, 0.78, (), ((3.05e-6, 3.1e-6), (28.05e-6, 28.1e-6)), 0.79, 0.89))
+    assert (found[0].push_fires, found[0].pull_fires) == (1, 0)
+    assert [step.clean for step in found] == [False, True]
+
+
+def test_command_inside_the_window_fails():
+    with pytest.raises(steps.BadWaveform):
+        steps.count_steps(short_bench(0.9, 0.98, (), (), 0.98, 0.9))
