@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: main test pytest signoff standin plots layout clean
+.PHONY: main test pytest signoff standin plots layout crossings trip300 clean
 
 # whole macro in the buck bench at typical
 main:
@@ -18,8 +18,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# every configuration in signoff/, each drawn cell's own too
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # drawn core, one folder a cell so that generated subcells never collide
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -31,6 +37,28 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
 	test -s $@ || { tail -20 $(dir $@)magic.log; exit 1; }
+
+# each block's shortest bench at the crossings that the ranges allow, outside CI
+CROSSINGS := \
+	ss_hot_low_supply:ss_cold:--at,temp=85 \
+	ff_cold_high_supply:ff_hot:--at,temp=-40 \
+	ff_hot_low_supply:ff_hot:--at,vdd=1.62 \
+	ss_cold_high_supply:ss_cold:--at,vdd=1.98 \
+	ss_resistors_low:ss_rlow: \
+	ff_resistors_high:ff_rhigh:
+
+crossings: layout
+	@for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr , ' '); \
+	  echo "crossing $$name: corner $$corner $$at"; \
+	  $(SIGNOFF) sim crossings/crossings.toml startup shift --corner $$corner $$at --out build/crossings/$$name/blocks -j $(JOBS) || exit 1; \
+	  $(SIGNOFF) sim crossings/crossings.toml delay --corner $$corner $$at --at level=0.5,1.3 --out build/crossings/$$name/comparator -j $(JOBS) || exit 1; \
+	  $(SIGNOFF) sim crossings/crossings.toml drive --corner $$corner $$at --at vload=0.5,1.3 --out build/crossings/$$name/sources -j $(JOBS) || exit 1; \
+	done
+
+# 300-sample trip run at typical, outside CI
+trip300: layout
+	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 300 --out build/trip300 -j $(JOBS)
 
 # buck bench with the ideal enhancer at both current extremes
 standin:

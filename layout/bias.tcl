@@ -1,8 +1,9 @@
 # bias layout
-# Devices sit in one row on y = 0. Gates and the upper resistor and
-# capacitor terminals reach a channel above the row, drains, sources, bodies and the lower
-# terminals a channel below it, each net on its own metal3 track. A net with terminals on
-# both sides joins its two tracks through a metal4 strap right of the row.
+# Devices hang in one row from y = 0. Gates and the upper resistor and capacitor terminals
+# reach a channel above the row, drains, sources, bodies and the lower terminals a channel
+# below the transistors, each net on its own metal3 track. The resistors reach down
+# through that channel. A net with terminals on both sides joins its two tracks through a
+# metal4 strap right of the row.
 
 set cell bias
 set gap 1.9
@@ -104,6 +105,7 @@ set ports {VDD VSS EN VREF SOK RDY IBCU IBCD IBLS IBSP IBSN}
 load $cell -silent
 snap internal
 set x 0
+set floor 0
 foreach {name kind params nets} $devices {
   set generator sky130_fd_pr__[string map {pfet pfet_01v8 nfet nfet_01v8} $kind]
   set p [sky130::${generator}_defaults]
@@ -112,7 +114,10 @@ foreach {name kind params nets} $devices {
   box $x 0 $x 0
   magic::gencell sky130::$generator $name {*}$p
   select cell $name
-  set x [expr {[lindex [box values] 2] + round($gap * 200)}]
+  lassign [box values] llx lly urx ury
+  move s $ury
+  if {![string match res* $kind]} { set floor [expr {min($floor, $lly - $ury)}] }
+  set x [expr {$urx + round($gap * 200)}]
 }
 set row_end $x
 writeall force
@@ -146,7 +151,7 @@ foreach {name kind params nets} $devices {
     switch -glob $layer {
       ndiffc - pdiffc { lappend diffc $center }
       polycont { lappend polyc $center }
-      metal1 { if {$guard eq "" || $b < [lindex $guard 1]} { set guard [list [expr {$a + $dx - 60}] [expr {$b + 23 + $dy}]] } }
+      metal1 { if {$guard eq "" || $b < [lindex $guard 2]} { set guard [list [expr {$a + $dx - 60}] [expr {$b + 23 + $dy}] $b] } }
       viali { lappend viali $center }
       mimcapcontact { lappend mim $center }
       via3 { lappend via3 $center }
@@ -174,10 +179,8 @@ foreach {name kind params nets} $devices {
 }
 
 # give each net a track in each channel it needs
-select top cell
-lassign [box values] llx lly urx ury
-set top_base [expr {$ury + 400}]
-set bottom_base [expr {$lly - 400}]
+set top_base 400
+set bottom_base [expr {$floor - 400}]
 set step [expr {round($pitch * 200)}]
 array set track {}
 foreach {net x y layer side} $terminals {
