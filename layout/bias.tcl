@@ -3,7 +3,7 @@
 # reach a channel above the row, drains, sources, bodies and the lower terminals a channel
 # below the transistors, each net on its own metal3 track. The resistors reach down
 # through that channel. A net with terminals on both sides joins its two tracks through a
-# metal4 strap right of the row.
+# metal4 strap across the row. Each park device sits beside the node it parks.
 
 set cell bias
 set gap 1.9
@@ -13,8 +13,6 @@ set pitch 1.0
 # generator alternates the gate contacts of short multi-finger devices top and bottom.
 # name, generator, parameters, terminals (MOS: drain gate source body; R and C: top bottom)
 set devices {
-  xcc  cap_mim_m3_1  {w 8 l 8}           {pg vr}
-  xcd  cap_mim_m3_1  {w 9 l 9}           {dl VSS}
   xr1  res_high_po_1p41 {l 130}          {vr r1}
   xr2  res_high_po_1p41 {l 130}          {r2 r1}
   xr3  res_high_po_1p41 {l 130}          {r2 r3}
@@ -29,11 +27,15 @@ set devices {
   xrr7 res_high_po_0p69 {l 103}          {rr6 rr7}
   xrr8 res_high_po_0p69 {l 103}          {VSS rr7}
   xrl  res_high_po_0p35 {l 3.5}          {IBLS pg}
+  xen1 nfet {w 0.42 l 0.15}              {enb EN VSS VSS}
+  xen2 pfet {w 0.84 l 0.15}              {enb EN VDD VDD}
+  xcc  cap_mim_m3_1  {w 8 l 8}           {pg vr}
   xmp1 pfet {w 4 l 1}                    {vr pg VDD VDD}
   xmp2 pfet {w 4 l 1}                    {vr pg VDD VDD}
   xtail pfet {w 4 l 1}                   {tail pg VDD VDD}
   xmp3 pfet {w 4 l 1}                    {vr pg VDD VDD}
   xmp4 pfet {w 4 l 1}                    {vr pg VDD VDD}
+  xpd1 pfet {w 0.84 l 0.15}              {pg EN VDD VDD}
   xina1 pfet {w 5 l 0.18}             {da VREF tail tail}
   xinb1 pfet {w 5 l 0.18}             {db vr tail tail}
   xina2 pfet {w 5 l 0.18}             {da VREF tail tail}
@@ -43,13 +45,17 @@ set devices {
   xinb4 pfet {w 5 l 0.18}             {db vr tail tail}
   xina4 pfet {w 5 l 0.18}             {da VREF tail tail}
   xla  nfet {w 1 l 3}                    {da da VSS VSS}
+  xpd3 nfet {w 0.42 l 0.15}              {da enb VSS VSS}
   xma  nfet {w 1 l 3}                    {pc da VSS VSS}
   xmb  nfet {w 1 l 3}                    {pg db VSS VSS}
   xlb  nfet {w 1 l 3}                    {db db VSS VSS}
+  xpd4 nfet {w 0.42 l 0.15}              {db enb VSS VSS}
   xlc  pfet {w 2 l 1}                    {pc pc VDD VDD}
   xmc  pfet {w 2 l 1}                    {pg pc VDD VDD}
+  xpd2 pfet {w 0.84 l 0.15}              {pc EN VDD VDD}
   xcn  pfet {w 4 l 1}                    {ng pg VDD VDD}
   xdn  nfet {w 1 l 4}                    {ng ng VSS VSS}
+  xpd5 nfet {w 0.42 l 0.15}              {ng enb VSS VSS}
   xocu nfet {w 1 l 4}                    {IBCU ng VSS VSS}
   xocd nfet {w 1 l 4}                    {IBCD ng VSS VSS}
   xosp nfet {w 1 l 4}                    {IBSP ng VSS VSS}
@@ -57,18 +63,23 @@ set devices {
   xsu1 pfet {w 0.42 l 8}                 {su1 enb VDD VDD}
   xsu2 pfet {w 0.42 l 8}                 {su sx su1 VDD}
   xsu3 nfet {w 0.84 l 1}                 {su sx VSS VSS}
+  xpd6 nfet {w 0.42 l 0.15}              {su enb VSS VSS}
   xsu4 nfet {w 0.42 l 4}                 {pg su VSS VSS}
   xsu5 pfet {w 0.42 l 2}                 {sx pg VDD VDD}
   xsu6 nfet {w 0.42 l 4}                 {sx sx VSS VSS}
+  xpd7 nfet {w 0.42 l 0.15}              {sx enb VSS VSS}
   xrp1 pfet {w 4 l 1}                    {vp pg VDD VDD}
   xrp2 pfet {w 4 l 1}                    {vp pg VDD VDD}
   xkt  pfet {w 0.42 l 4}                 {kt pg VDD VDD}
   xka  pfet {w 5 l 0.5 nf 2}             {ka vp kt kt}
   xkb  pfet {w 5 l 0.5 nf 2}             {kb VREF kt kt}
   xkla nfet {w 1 l 2}                    {ka ka VSS VSS}
+  xpd8 nfet {w 0.42 l 0.15}              {ka enb VSS VSS}
   xklb nfet {w 1 l 2}                    {kb ka VSS VSS}
+  xpd9 nfet {w 0.42 l 0.15}              {kb enb VSS VSS}
   xki1 nfet {w 0.42 l 1}                 {kn kb VSS VSS}
   xki2 pfet {w 0.42 l 4}                 {kn pg VDD VDD}
+  xpd10 pfet {w 0.84 l 0.15}             {kn EN VDD VDD}
   xki3 nfet {w 0.42 l 0.15}              {ok kn VSS VSS}
   xki4 pfet {w 0.84 l 0.15}              {ok kn VDD VDD}
   xg1  nfet {w 0.84 l 0.15}              {gb ok g1 VSS}
@@ -77,6 +88,7 @@ set devices {
   xg4  pfet {w 0.84 l 0.15}              {gb ok VDD VDD}
   xg5  pfet {w 0.84 l 0.15}              {gb SOK VDD VDD}
   xg6  pfet {w 0.84 l 0.15}              {gb EN VDD VDD}
+  xcd  cap_mim_m3_1  {w 9 l 9}           {dl VSS}
   xd1  pfet {w 0.84 l 0.15}              {d1 gb VDD VDD}
   xd2  pfet {w 4 l 1}                    {dl pg d1 VDD}
   xd3  nfet {w 0.84 l 0.15}              {dl gb VSS VSS}
@@ -86,18 +98,6 @@ set devices {
   xy2  nfet {w 0.42 l 0.15}              {RDY enb VSS VSS}
   xy3  pfet {w 1.68 l 0.15}              {y1 enb VDD VDD}
   xy4  pfet {w 1.68 l 0.15}              {RDY dn y1 VDD}
-  xen1 nfet {w 0.42 l 0.15}              {enb EN VSS VSS}
-  xen2 pfet {w 0.84 l 0.15}              {enb EN VDD VDD}
-  xpd1 pfet {w 0.84 l 0.15}              {pg EN VDD VDD}
-  xpd2 pfet {w 0.84 l 0.15}              {pc EN VDD VDD}
-  xpd10 pfet {w 0.84 l 0.15}             {kn EN VDD VDD}
-  xpd3 nfet {w 0.42 l 0.15}              {da enb VSS VSS}
-  xpd4 nfet {w 0.42 l 0.15}              {db enb VSS VSS}
-  xpd5 nfet {w 0.42 l 0.15}              {ng enb VSS VSS}
-  xpd6 nfet {w 0.42 l 0.15}              {su enb VSS VSS}
-  xpd7 nfet {w 0.42 l 0.15}              {sx enb VSS VSS}
-  xpd8 nfet {w 0.42 l 0.15}              {ka enb VSS VSS}
-  xpd9 nfet {w 0.42 l 0.15}              {kb enb VSS VSS}
 }
 set ports {VDD VSS EN VREF SOK RDY IBCU IBCD IBLS IBSP IBSN}
 
@@ -119,7 +119,6 @@ foreach {name kind params nets} $devices {
   if {![string match res* $kind]} { set floor [expr {min($floor, $lly - $ury)}] }
   set x [expr {$urx + round($gap * 200)}]
 }
-set row_end $x
 writeall force
 
 # read each instance's terminals back from the written cells
@@ -179,16 +178,32 @@ foreach {name kind params nets} $devices {
 }
 
 # give each net a track in each channel it needs
+# Short nets take the tracks nearest the row, and nets whose spans do not overlap share a
+# track, which keeps the stubs and tracks of the slow ready nodes short. A net on both sides
+# reserves the span of all its terminals on each, since its strap may drop at any of them.
 set top_base 400
 set bottom_base [expr {$floor - 400}]
 set step [expr {round($pitch * 200)}]
-array set track {}
-foreach {net x y layer side} $terminals {
-  if {![info exists track($side,$net)]} {
-    set count [llength [array names track $side,*]]
-    set track($side,$net) [expr {$side eq "top" ? $top_base + $count * $step : $bottom_base - $count * $step}]
+foreach {net x y layer side} $terminals { lappend reach($side,$net) $x }
+foreach key [array names reach] {
+  set net [lindex [split $key ,] 1]
+  set xs [lsort -integer [concat $reach($key) [lindex [array get reach top,$net] 1] [lindex [array get reach bottom,$net] 1]]]
+  set span($key) [list [expr {[lindex $xs 0] - 240}] [expr {max([lindex $xs end], [lindex $xs 0] + 160) + 240}]]
+  lappend by_length [list $key [expr {[lindex $span($key) 1] - [lindex $span($key) 0]}]]
+}
+foreach item [lsort -integer -index 1 $by_length] {
+  set key [lindex $item 0]
+  set side [lindex [split $key ,] 0]
+  lassign $span($key) left right
+  for {set index 0} {1} {incr index} {
+    set free 1
+    foreach used [array names busy $side,$index] {
+      foreach {a b} $busy($used) { if {$left < $b && $right > $a} { set free 0 } }
+    }
+    if {$free} break
   }
-  lappend reach($side,$net) $x
+  lappend busy($side,$index) $left $right
+  set track($key) [expr {$side eq "top" ? $top_base + $index * $step : $bottom_base - $index * $step}]
 }
 
 proc paint_box {layer x1 y1 x2 y2} {
@@ -225,16 +240,33 @@ foreach {net x y layer side} $terminals {
 }
 
 # strap nets that use both channels
-set strap [expr {$row_end + 400}]
+# Each strap drops through the row at one of its own net's terminals, at least 0.8 um from
+# every other strap and clear of the capacitors, so that no track runs further than its net.
+set taken {}
+foreach {name kind params nets} $devices {
+  if {[string match cap* $kind]} {
+    select cell $name
+    lappend taken [lindex [box values] 0] [lindex [box values] 2]
+  }
+}
+proc clear_of {x taken} {
+  foreach {left right} $taken { if {$x > $left - 160 && $x < $right + 160} { return 0 } }
+  return 1
+}
 foreach key [lsort [array names track top,*]] {
   set net [string range $key 4 end]
   if {![info exists track(bottom,$net)]} continue
+  set strap ""
+  foreach x [lsort -integer [concat $reach(top,$net) $reach(bottom,$net)]] {
+    if {[clear_of $x $taken]} { set strap $x; break }
+  }
+  if {$strap eq ""} { error "no place for the strap of $net" }
+  lappend taken [expr {$strap - 80}] [expr {$strap + 80}]
   paint_box metal4 [expr {$strap - 40}] $track(bottom,$net) [expr {$strap + 40}] $track(top,$net)
   foreach side {top bottom} {
     paint_box via3 [expr {$strap - 40}] [expr {$track($side,$net) - 40}] [expr {$strap + 40}] [expr {$track($side,$net) + 40}]
     lappend reach($side,$net) $strap
   }
-  incr strap $step
 }
 
 # draw the tracks and label the ports on them
