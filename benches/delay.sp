@@ -38,7 +38,8 @@ set half_push = "$&half_push"
 set half_pull = "$&half_pull"
 reset
 
-tran 0.1n 8u
+* A 1 ns step limit reads the delay within 0.2 ns of a 0.1 ns limit, at a tenth of the time.
+tran 1n 8u 0 1n
 let error = v(vcmd)-v(vsns)
 let reverse = -error
 meas tran from_push when error=$half_push rise=1 td=2.9u

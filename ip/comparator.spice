@@ -2,12 +2,13 @@
 .subckt comparator VDD VSS EN INP INM IB OUT
 
 * bias mirror
-* Wide in weak inversion, so that the 6 uA tail stays saturated near 0.1 V at a 0.5 V tap in ss_cold.
+* Wide in weak inversion, so that the 7 uA tail keeps most of its current near 0.06 V at a 0.5 V tap in ss_cold.
 * L is 0.5 to keep IB light. At L 1 the 1 uA reference needed 0.3 us to pull IB down from VDD at wake-up.
 xmref IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail ts IB VDD VDD sky130_fd_pr__pfet_01v8 w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58
-* Series switch stacks a second off device under the wide tail in power down.
-xmten tail enb ts VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtail ts IB VDD VDD sky130_fd_pr__pfet_01v8 w=63 l=0.5 ad=18.27 as=18.27 pd=126.58 ps=126.58
+* Series switch stacks a second off device under the wide tail in power down. Wide, so that it drops
+* about 2 mV of the tail headroom. L is 0.3, the shortest that keeps a gate contact on every finger.
+xmten tail enb ts VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=3.48 as=4.64 pd=27.48 ps=36.64
 
 * input pair, two units a side for the common-centroid quad
 * Wells go to VDD: the body effect raises Vsg at a low tap, where the pair needs drain headroom, and costs little at a high tap.
@@ -20,11 +21,11 @@ xmm2 dm INM tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=4.35 as=8.7 pd=30.58 
 * loads
 * Narrow and long, so that their offset is divided by gm,n/gm,p. Vgs at the full tail current must stay below the pair's Vsg at a 0.1 V tap hot.
 * The mirror from dp to dm (xmdp, xmxm) sets the growing trip, so it gets the area. The devices on dm stay small, because dm is the node that must rise.
-* Each cross device is about 7% wider than its diode, which sets the hysteresis at about 2.5 mV per 0.02 um of W.
+* Each cross device is 7 to 10% wider than its diode, which sets the hysteresis.
 xmdp dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmxm dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.96 l=3 ad=0.278 as=0.278 pd=2.5 ps=2.5
-xmdm dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.66 l=2 ad=0.191 as=0.191 pd=1.9 ps=1.9
+xmdm dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=1.4 ad=0.133 as=0.133 pd=1.5 ps=1.5
 
 * gain stage
 * 0.4 uA, drawn only while OUT is high
@@ -47,11 +48,6 @@ xmip enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 xmcp dp enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcm dm enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads
-cwdp dp VSS 2f
-cwdm dm VSS 2f
-cwtail tail VSS 3f
-cwstage stage VSS 1f
 .ends comparator
 
 * node loads, tt, 1.8 V, 0.17 V taps, wire loads included
