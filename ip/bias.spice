@@ -81,7 +81,9 @@ xrr7 rr6 rr7 VSS sky130_fd_pr__res_high_po_0p69 l=103
 xrr8 rr7 VSS VSS sky130_fd_pr__res_high_po_0p69 l=103
 
 * compare the replica with VREF
-xkt kt pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A quarter of the master unit, 0.25 uA, because the drawn wiring on ka, kb and kt made a
+* 26 nA tail take 0.35 us to flip the flag.
+xkt kt pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xkla ka ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -70,7 +70,7 @@ set devices {
   xpd7 nfet {w 0.42 l 0.15}              {sx enb VSS VSS}
   xrp1 pfet {w 4 l 1}                    {vp pg VDD VDD}
   xrp2 pfet {w 4 l 1}                    {vp pg VDD VDD}
-  xkt  pfet {w 0.42 l 4}                 {kt pg VDD VDD}
+  xkt  pfet {w 1 l 1}                    {kt pg VDD VDD}
   xka  pfet {w 5 l 0.5 nf 2}             {ka vp kt kt}
   xkb  pfet {w 5 l 0.5 nf 2}             {kb VREF kt kt}
   xkla nfet {w 1 l 2}                    {ka ka VSS VSS}
