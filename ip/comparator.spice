@@ -2,13 +2,14 @@
 .subckt comparator VDD VSS EN INP INM IB OUT
 
 * bias mirror
-* Wide in weak inversion, so that the 7 uA tail keeps most of its current near 0.06 V at a 0.5 V tap in ss_cold.
+* Wide in weak inversion, so that the 8 uA tail keeps most of its current near 0.06 V at a 0.5 V tap in ss_cold.
 * L is 0.5 to keep IB light. At L 1 the 1 uA reference needed 0.3 us to pull IB down from VDD at wake-up.
 xmref IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtail ts IB VDD VDD sky130_fd_pr__pfet_01v8 w=63 l=0.5 ad=18.27 as=18.27 pd=126.58 ps=126.58
+* Ratio 66/8 rather than 63/8. The extra 0.4 uA buys back delay lost to the drawn pair's own finger capacitance.
+xmtail ts IB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
 * Series switch stacks a second off device under the wide tail in power down. Wide, so that it drops
 * about 2 mV of the tail headroom. L is 0.3, the shortest that keeps a gate contact on every finger.
-xmten tail enb ts VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=3.48 as=4.64 pd=27.48 ps=36.64
+xmten tail enb ts VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=4.64 as=3.48 pd=36.64 ps=27.48
 
 * input pair, two units a side for the common-centroid quad
 * Wells go to VDD: the body effect raises Vsg at a low tap, where the pair needs drain headroom, and costs little at a high tap.

@@ -26,6 +26,18 @@ proc column {net x y} {
     via2 $x $y
 }
 
+# record a terminal: a net with a bar links to it, any other net takes a column
+set links {}
+proc terminal {net x y} {
+    global bar links
+    if {$net eq ""} return
+    if {[info exists bar($net)]} {
+        lappend links [list $net $x $y]
+    } else {
+        column $net $x $y
+    }
+}
+
 # place one device with its lower left at x, y and bring its terminals to columns
 # nets: even strips, odd strips, gate. Returns the right edge.
 proc mos {type name w l nf x y nets args} {
@@ -49,12 +61,13 @@ proc mos {type name w l nf x y nets args} {
     set ca [expr {$left + 0.35}]
     set cb [expr {$right - 0.35}]
 
-    # gate pads face the channel: bottom for pfet, top for nfet
+    # gate via on the side that gateside names
     # Bars join the pads on both sides, because a lone short-gate pad is under the m1 area rule.
+    global gateside
     set offset [expr {$type eq "pfet" ? 0.32 : 0.275}]
     set pad [expr {$cy - $half - $offset}]
     set far [expr {$cy + $half + $offset}]
-    if {$type eq "pfet"} {
+    if {$gateside eq "bottom"} {
         set vy [expr {$pad - 0.045}]
     } else {
         lassign [list $far $pad] pad far
@@ -65,7 +78,7 @@ proc mos {type name w l nf x y nets args} {
     rect metal1 $g0 [expr {$pad - 0.115}] $g1 [expr {$pad + 0.115}]
     rect metal1 $g0 [expr {$far - 0.115}] $g1 [expr {$far + 0.115}]
     via1 $cx $vy
-    column $netg $cx $vy
+    terminal $netg $cx $vy
 
     # source and drain strips
     if {$nf == 1} {
@@ -75,8 +88,8 @@ proc mos {type name w l nf x y nets args} {
         via1 $xb $cy
         rect metal2 $ca [expr {$cy - 0.16}] $xa [expr {$cy + 0.16}]
         rect metal2 $xb [expr {$cy - 0.16}] $cb [expr {$cy + 0.16}]
-        column $neta $ca $cy
-        column $netb $cb $cy
+        terminal $neta $ca $cy
+        terminal $netb $cb $cy
     } else {
         set ya [expr {$cy - $half + 0.3}]
         set yb [expr {$cy + $half - 0.3}]
@@ -88,8 +101,8 @@ proc mos {type name w l nf x y nets args} {
         set xlast [expr {$cx + $nf / 2.0 * $pitch}]
         rect metal2 $ca [expr {$ya - 0.16}] $xlast [expr {$ya + 0.16}]
         rect metal2 [expr {$xfirst + $pitch}] [expr {$yb - 0.16}] $cb [expr {$yb + 0.16}]
-        column $neta $ca $ya
-        column $netb $cb $yb
+        terminal $neta $ca $ya
+        terminal $netb $cb $yb
     }
     return [list $left $right $bottom $top $cx $cy]
 }
@@ -100,34 +113,43 @@ proc ringtie {net x y} {
     column $net $x $y
 }
 
-# load row
-set gap 0.3
-set x 2.5
-set row {}
-foreach {type name w l nf pins} {
-    nfet xmcm 0.42 0.15 1 {VSS dm enb}
-    nfet xmxm 0.96 3 1 {VSS dm dp}
-    nfet xmdm 0.42 1.4 1 {VSS dm dm}
-    nfet xmdp 0.9 3 1 {VSS dp dp}
-    nfet xmxp 0.46 1.4 1 {VSS dp dm}
-    nfet xmcp 0.42 0.15 1 {VSS dp enb}
-    nfet xmgn 4 0.15 1 {VSS stage dm}
-    nfet xmon 0.42 0.15 1 {VSS OUT stage}
-    nfet xmin 0.42 0.5 1 {VSS enb EN}
-} {
-    set extra {}
-    if {$name eq "xmin"} { set extra {viagt 100} }
-    set d [mos $type $name $w $l $nf $x 0 $pins {*}$extra]
-    set x [expr {[lindex $d 1] + $gap}]
-    lappend row $d
+# place a row from x at y and return the devices
+proc place {x y gap list} {
+    global gateside
+    set row {}
+    foreach {type name w l nf side pins} $list {
+        set gateside $side
+        set extra {}
+        if {$name eq "xmin"} { set extra {viagt 100} }
+        if {$name in {xdl xdr}} { set extra {viagb 100} }
+        set d [mos $type $name $w $l $nf $x $y $pins {*}$extra]
+        set x [expr {[lindex $d 1] + $gap}]
+        dict set row $name $d
+    }
+    return $row
 }
-set nrow_top 0
-foreach d $row { set nrow_top [expr {max($nrow_top, [lindex $d 3])}] }
-lassign [lindex $row end] left right bottom top
+
+proc top_of {row} {
+    set t -1e9
+    dict for {name d} $row { set t [expr {max($t, [lindex $d 3])}] }
+    return $t
+}
+
+# Nets with a bar stay out of the channel. The preamp nodes, stage and OUT run on metal3 bars
+# between the pfet row and the load row above it, the tail on one bar through the pfet row.
+foreach net {dp dm stage OUT tail VSS_top enb_top} { set bar($net) 0 }
+set gap 0.3
+
+# power-down nfet
+set nrow [place 2.5 0 $gap {
+    nfet xmin 0.42 0.5 1 top {VSS enb EN}
+}]
+set nrow_top [top_of $nrow]
+lassign [dict get $nrow xmin] left right bottom top
 ringtie VSS [expr {$left + 0.35}] [expr {$top - 0.265}]
 
 # channel tracks, top to bottom
-set nets {VDD IB ts INP INM tail dp dm stage OUT EN enb VSS}
+set nets {VDD IB ts INP INM EN enb VSS}
 set pitch 0.8
 set ybase [expr {$nrow_top + 0.8}]
 set k [llength $nets]
@@ -137,47 +159,130 @@ foreach net $nets {
 }
 set prow_bottom [expr {$ybase + [llength $nets] * $pitch + 0.4}]
 
-# input quad with dummies, then tail, switch, mirror and output
-set x -2
-set prow {}
-foreach {type name w l nf pins} {
-    pfet xdl 10 0.5 2 {VDD VDD VDD}
-    pfet xmp1 30 0.5 6 {tail dp INP}
-    pfet xmm1 30 0.5 6 {tail dm INM}
-    pfet xmm2 30 0.5 6 {tail dm INM}
-    pfet xmp2 30 0.5 6 {tail dp INP}
-    pfet xdr 10 0.5 2 {VDD VDD VDD}
-    pfet xmtail 63 0.5 12 {VDD ts IB}
-    pfet xmten 24 0.3 6 {ts tail enb}
-    pfet xmref 8 0.5 2 {VDD IB IB}
-    pfet xmgp 3.2 0.5 1 {VDD stage IB}
-    pfet xmop 0.84 0.5 1 {VDD OUT stage}
-    pfet xmsb 0.42 0.15 1 {VDD IB EN}
-    pfet xmss 0.42 0.15 1 {VDD stage EN}
-    pfet xmip 0.42 0.5 1 {VDD enb EN}
-} {
-    set extra {}
-    if {$name in {xdl xdr}} { set extra {viagb 100} }
-    set d [mos $type $name $w $l $nf $x $prow_bottom $pins {*}$extra]
-    set x [expr {[lindex $d 1] + $gap}]
-    lappend prow $d
-    if {$name in {xdl xdr}} {
-        lassign $d left right bottom top cx cy
-        ringtie VDD $cx [expr {$bottom + 0.265}]
-        rect metal2 [expr {$cx - 0.2}] [expr {$bottom + 0.1}] [expr {$cx + 0.2}] [expr {$cy - 2.865}]
-    }
+# pfet row: stage devices, input quad with dummies, tail switch next to the quad, then bias
+# The dummies keep no strip terminals, so that the tail bar can cross them.
+set prow [place -10 $prow_bottom $gap {
+    pfet xmss 0.42 0.15 1 bottom {VDD stage EN}
+    pfet xmop 0.84 0.5 1 top {VDD OUT stage}
+    pfet xmgp 3.2 0.5 1 bottom {VDD stage IB}
+    pfet xdl 10 0.5 2 bottom {{} {} VDD}
+    pfet xmp1 30 0.5 6 bottom {tail dp INP}
+    pfet xmm1 30 0.5 6 bottom {tail dm INM}
+    pfet xmm2 30 0.5 6 bottom {tail dm INM}
+    pfet xmp2 30 0.5 6 bottom {tail dp INP}
+    pfet xdr 10 0.5 2 bottom {{} {} VDD}
+    pfet xmten 24 0.3 6 bottom {tail ts enb}
+    pfet xmtail 66 0.5 12 bottom {VDD ts IB}
+    pfet xmref 8 0.5 2 bottom {VDD IB IB}
+    pfet xmsb 0.42 0.15 1 bottom {VDD IB EN}
+    pfet xmip 0.42 0.5 1 bottom {VDD enb EN}
+}]
+
+# tie the dummies to their guard rings
+foreach name {xdl xdr} {
+    lassign [dict get $prow $name] left right bottom top cx cy
+    ringtie VDD $cx [expr {$bottom + 0.265}]
+    rect metal2 [expr {$cx - 0.2}] [expr {$bottom + 0.1}] [expr {$cx + 0.2}] [expr {$cy + 2.36}]
 }
 
 # one well over the whole row
-set l0 [lindex [lindex $prow 0] 0]
-set r0 [lindex [lindex $prow end] 1]
+set l0 1e9
+set r0 -1e9
 set b0 1e9
-set t0 -1e9
-foreach d $prow {
+dict for {name d} $prow {
+    set l0 [expr {min($l0, [lindex $d 0])}]
+    set r0 [expr {max($r0, [lindex $d 1])}]
     set b0 [expr {min($b0, [lindex $d 2])}]
-    set t0 [expr {max($t0, [lindex $d 3])}]
 }
+set t0 [top_of $prow]
 rect nwell $l0 $b0 $r0 $t0
+
+# bars over the pfet row, then the load row centred over the quad
+lassign [dict get $prow xmp1] qleft
+lassign [dict get $prow xmp2] - qright
+lassign [dict get $prow xmp1] - - - - - qcy
+# The tail bar sits 0.05 above the source strips to clear the gate vias below it.
+set bar(tail) [expr {$qcy - 2.5 + 0.35}]
+set bar(dp) [expr {$t0 + 0.7}]
+set bar(stage) $bar(dp)
+set bar(dm) [expr {$bar(dp) + 0.8}]
+set bar(OUT) [expr {$bar(dm) + 0.8}]
+set urow_bottom [expr {$bar(OUT) + 0.7}]
+
+# output and stage devices above the stage pfets, loads mirrored about the quad centre
+set urow [place [expr {$l0 - 0.05}] $urow_bottom $gap {
+    nfet xmon 0.42 0.15 1 bottom {VSS_top OUT stage}
+    nfet xmgn 4 0.15 1 bottom {VSS_top stage dm}
+}]
+set loads {
+    nfet xmcm 0.42 0.15 1 top {VSS_top dm enb_top}
+    nfet xmxm 0.96 3 1 bottom {VSS_top dm dp}
+    nfet xmdm 0.42 1.4 1 bottom {VSS_top dm dm}
+    nfet xmdp 0.9 3 1 bottom {VSS_top dp dp}
+    nfet xmxp 0.46 1.4 1 bottom {VSS_top dp dm}
+    nfet xmcp 0.42 0.15 1 top {VSS_top dp enb_top}
+}
+set width 0
+foreach {type name w l nf side pins} $loads {
+    set width [expr {$width + ($l < 1 ? 2.0 : $l + 1.85) + $gap}]
+}
+set urow [dict merge $urow [place [expr {($qleft + $qright - $width + $gap) / 2.0}] $urow_bottom $gap $loads]]
+set t1 [top_of $urow]
+set bar(VSS_top) [expr {$t1 + 0.5}]
+set bar(enb_top) [expr {$bar(VSS_top) + 0.8}]
+
+# links to bars on metal2 risers
+# A riser next to a via of its own net joins that via on metal2, because overlapping via2 boxes leave
+# cuts without enclosure.
+foreach link $links {
+    lassign $link net x y
+    set by $bar($net)
+    rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $by
+    set near ""
+    if {[info exists vias($net)]} {
+        foreach v $vias($net) { if {abs($v - $x) < 0.6} { set near $v } }
+    }
+    if {$near ne ""} {
+        rect metal2 $x [expr {$by - 0.13}] $near [expr {$by + 0.13}]
+    } else {
+        via2 $x $by
+        lappend vias($net) $x
+    }
+    lappend reach($net) $x
+}
+
+# far-left columns take the load row's ground and clamp gate down to the channel
+set xv [expr {$l0 - 0.8}]
+set xe [expr {$l0 - 1.6}]
+lappend reach(VSS_top) $xv
+lappend reach(enb_top) $xe
+foreach {net x} [list VSS $xv enb $xe] {
+    rect metal3 [expr {$x - 0.2}] $track($net) [expr {$x + 0.2}] $bar(${net}_top)
+    via3 $x $track($net)
+    lappend span($net) $x
+}
+
+# bars
+foreach net [array names reach] {
+    set xs [lsort -real $reach($net)]
+    set y $bar($net)
+    rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+}
+
+# check for risers of different nets that come too close
+set n [llength $links]
+for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $links $i] na xa ya
+    set lo_a [expr {min($ya, $bar($na))}]
+    set hi_a [expr {max($ya, $bar($na))}]
+    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+        lassign [lindex $links $j] nb xb yb
+        if {$na eq $nb || abs($xa - $xb) >= 0.5} continue
+        set lo_b [expr {min($yb, $bar($nb))}]
+        set hi_b [expr {max($yb, $bar($nb))}]
+        if {$lo_a < $hi_b + 0.3 && $lo_b < $hi_a + 0.3} { puts "riser clash: $na at $xa, $nb at $xb" }
+    }
+}
 
 # columns to tracks
 foreach c $columns {
@@ -214,17 +319,23 @@ for {set i 0} {$i < $n} {incr i} {
     }
 }
 
-# ports on the tracks
+# ports on the tracks, OUT on its bar
 set index 0
 foreach net {VDD VSS EN INP INM IB OUT} {
-    set xs [lsort -real $span($net)]
-    set xl [lindex $xs 0]
-    rect metal4 [expr {$xl - 0.2}] [expr {$track($net) - 0.2}] [expr {$xl + 0.2}] [expr {$track($net) + 0.2}]
-    label $net c metal4
+    if {$net eq "OUT"} {
+        set xl [lindex [lsort -real $reach(OUT)] 0]
+        set y $bar(OUT)
+        rect metal3 [expr {$xl - 0.2}] [expr {$y - 0.2}] [expr {$xl + 0.2}] [expr {$y + 0.2}]
+        label $net c metal3
+    } else {
+        set xl [lindex [lsort -real $span($net)] 0]
+        rect metal4 [expr {$xl - 0.2}] [expr {$track($net) - 0.2}] [expr {$xl + 0.2}] [expr {$track($net) + 0.2}]
+        label $net c metal4
+    }
     port make [incr index]
 }
 
-puts "comparator: [expr {$r0 - $l0}] um wide, [expr {$t0}] um tall"
+puts "comparator: [expr {$r0 - $l0 + 1.8}] um wide, [expr {$bar(enb_top) + 0.2}] um tall"
 select clear
 save comparator
 writeall force
