@@ -9,17 +9,19 @@ vsns sns_src 0 {vload}
 * 1 ohm damps the trapezoidal ringing of an ideal source on the switch capacitance
 viout iout_src 0 {vload}
 riout iout_src iout 1
-vcmd cmd_src 0 pwl(0 {vload} 2u {vload} 2.002u {vload+0.25} 5u {vload+0.25} 5.002u {vload}
-+ 7u {vload} 7.002u {vload-0.25} 10u {vload-0.25} 10.002u {vload})
+vcmd cmd_src 0 pwl(0 {vload} 1.5u {vload} 1.502u {vload+0.25} 3.6u {vload+0.25} 3.602u {vload}
++ 4.1u {vload} 4.102u {vload-0.25} 6.2u {vload-0.25})
 
 .save v(up) v(dn) i(viout)
 
 .control
-tran 1n 10.5u
+* Steps of up to 10 ns where nothing moves. The closures and the step edges are resolved by the
+* truncation error control, and each measure window holds at least two points.
+tran 1n 6.16u 0 10n
 
 * closure times from the flags, after each step so that a wake-up event is not taken
-meas tran t_push when v(up)=vhalf rise=1 td=2u
-meas tran t_pull when v(dn)=vhalf rise=1 td=7u
+meas tran t_push when v(up)=vhalf rise=1 td=1.5u
+meas tran t_pull when v(dn)=vhalf rise=1 td=4.1u
 let push_100n = t_push+100n
 let push_490n = t_push+490n
 let push_510n = t_push+510n
