@@ -19,9 +19,15 @@ xls2 stack2 ibls stack1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16
 xls3 shift ibls stack2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rls shift 0 10k
 
-* source bias diodes on IBSP and IBSN
-xsp ibsp ibsp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn ibsn ibsn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the sources' copies of pg on IBSP (39 units) and of ng on IBSN (15 units), as stacks of three
+xsp1 sp1 ibsp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp2 sp2 ibsp sp1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp3 sp3 ibsp sp2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=13 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rsp sp3 0 100k
+xsn1 sn1 ibsn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn2 sn2 ibsn sn1 0 sky130_fd_pr__nfet_01v8 w=1 l=8 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn3 sn3 ibsn sn2 0 sky130_fd_pr__nfet_01v8 w=1 l=8 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+rsn vdd sn3 100k
 
 * driver inputs on RDY
 xrp rdyb rdy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42

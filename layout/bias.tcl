@@ -53,13 +53,31 @@ set devices {
   xlc  pfet {w 2 l 1}                    {pc pc VDD VDD}
   xmc  pfet {w 2 l 1}                    {pg pc VDD VDD}
   xpd2 pfet {w 0.84 l 0.15}              {pc EN VDD VDD}
-  xcn  pfet {w 4 l 1}                    {ng pg VDD VDD}
-  xdn  nfet {w 1 l 4}                    {ng ng VSS VSS}
+  xcn11 pfet {w 4 l 1}                   {cn1a pg VDD VDD}
+  xcn12 pfet {w 4 l 1}                   {cn1b pg cn1a VDD}
+  xcn13 pfet {w 4 l 1}                   {ng pg cn1b VDD}
+  xcn21 pfet {w 4 l 1}                   {cn2a pg VDD VDD}
+  xcn22 pfet {w 4 l 1}                   {cn2b pg cn2a VDD}
+  xcn23 pfet {w 4 l 1}                   {ng pg cn2b VDD}
+  xcn31 pfet {w 4 l 1}                   {cn3a pg VDD VDD}
+  xcn32 pfet {w 4 l 1}                   {cn3b pg cn3a VDD}
+  xcn33 pfet {w 4 l 1}                   {ng pg cn3b VDD}
+  xcn41 pfet {w 4 l 1}                   {cn4a pg VDD VDD}
+  xcn42 pfet {w 4 l 1}                   {cn4b pg cn4a VDD}
+  xcn43 pfet {w 4 l 1}                   {ng pg cn4b VDD}
+  xcn51 pfet {w 4 l 1}                   {cn5a pg VDD VDD}
+  xcn52 pfet {w 4 l 1}                   {cn5b pg cn5a VDD}
+  xcn53 pfet {w 4 l 1}                   {ng pg cn5b VDD}
+  xcn61 pfet {w 4 l 1}                   {cn6a pg VDD VDD}
+  xcn62 pfet {w 4 l 1}                   {cn6b pg cn6a VDD}
+  xcn63 pfet {w 4 l 1}                   {ng pg cn6b VDD}
+  xdn1 nfet {w 1 l 8}                    {ng ng VSS VSS}
+  xdn2 nfet {w 1 l 8}                    {ng ng VSS VSS}
   xpd5 nfet {w 0.42 l 0.15}              {ng enb VSS VSS}
-  xocu nfet {w 1 l 4}                    {IBCU ng VSS VSS}
-  xocd nfet {w 1 l 4}                    {IBCD ng VSS VSS}
-  xosp nfet {w 1 l 4}                    {IBSP ng VSS VSS}
-  xosn pfet {w 4 l 1}                    {IBSN pg VDD VDD}
+  xocu nfet {w 1 l 8}                    {IBCU ng VSS VSS}
+  xocd nfet {w 1 l 8}                    {IBCD ng VSS VSS}
+  xosp res_high_po_0p35 {l 3.5}          {IBSP pg}
+  xosn res_high_po_0p35 {l 3.5}          {IBSN ng}
   xsu1 pfet {w 0.42 l 8}                 {su1 enb VDD VDD}
   xsu2 pfet {w 0.42 l 8}                 {su sx su1 VDD}
   xsu3 nfet {w 0.84 l 1}                 {su sx VSS VSS}
