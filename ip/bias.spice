@@ -127,13 +127,13 @@ xg5 gb SOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 xg6 gb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wait for the comparators to settle
-* A 1 uA copy of the bias charges 340 fF, so RDY follows about 320 ns later. The comparators
+* A 1 uA copy of the bias charges 250 fF, so RDY follows about 250 ns later. The comparators
 * wake about 0.15 us after ok and SOK, with a 50 to 70 ns glitch on their outputs, which the
 * delay must cover.
 xd1 d1 gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xd2 dl pg d1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3 dl gb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcd dl VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xcd dl VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xd4 dn dl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd5 dn dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

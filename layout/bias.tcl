@@ -106,7 +106,7 @@ set devices {
   xg4  pfet {w 0.84 l 0.15}              {gb ok VDD VDD}
   xg5  pfet {w 0.84 l 0.15}              {gb SOK VDD VDD}
   xg6  pfet {w 0.84 l 0.15}              {gb EN VDD VDD}
-  xcd  cap_mim_m3_1  {w 13 l 13}         {dl VSS}
+  xcd  cap_mim_m3_1  {w 11 l 11}         {dl VSS}
   xd1  pfet {w 0.84 l 0.15}              {d1 gb VDD VDD}
   xd2  pfet {w 4 l 1}                    {dl pg d1 VDD}
   xd3  nfet {w 0.84 l 0.15}              {dl gb VSS VSS}
