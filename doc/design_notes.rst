@@ -144,7 +144,7 @@ Pair in triode at a low tap
   and shorter.
 
 Long-channel pair threshold
-  The kit's long-channel pfet |Vth| is about 1.06 V, so an L = 1.5 pair put
+  The kit's long-channel pfet threshold magnitude is about 1.06 V, so an L = 1.5 pair put
   the tail above 1.62 V at a 0.5 V tap in ss_cold. The pair is now L = 0.5
   at W/L 120.
 
@@ -199,3 +199,118 @@ Power-down current ringing
   With trapezoidal integration the supply current rang by about 1 uA for
   tens of microseconds after EN fell. The supply bench uses Gear
   integration.
+
+Sources and wake-up, second cut
+-------------------------------
+
+Source mismatch counted from one finger
+  The first sources were sized from the mismatch of the reference finger
+  alone, but each reference passed four mirror stages from the bias, and
+  copies made with m shared one mismatch draw. A 21-sample run at ss_cold
+  gave a push sigma of 10.3% and a pull sigma of 13.2%. Each reference is
+  now one stage from the bias master gate pg or the NMOS gate line ng,
+  copied by many units as separate instances, and the mirror fingers are
+  long (push 1.8/1.5, pull 0.53/2), because at a fixed current in strong
+  inversion the kit's mismatch falls with L and not with W. Single-finger
+  mismatch runs at ss_cold gave about 3.7% a finger against 10.6% and 8.4%
+  before.
+
+Larger mirror gates made the closure surge worse
+  The long fingers put about five times the capacitance on each mirror
+  gate. Closing the switch pulls the gate about 100 mV through the drain
+  charge of the mirror, and the first 100 ns carried 15.5 to 19.5 mA. A
+  capacitor driven by an inverter from the switch line now returns that
+  charge to the gate (2.4 pF on the push gate, 1.6 pF on the pull gate).
+  It is sized short of the full kick, because a full-size capacitor that
+  was right at tt overshot at ss_cold (the push fell to 7.9 mA at 2 us).
+  At ff_hot the push mean over the first 100 ns is still 12.9 to 13.1 mA,
+  so the minimum output capacitance is derived again from it (datasheet).
+
+Hand runs without the simulator settings
+  Decks run by hand without ``set ngbehavior=hsa`` stopped on the finger
+  devices with "could not find a valid modelname" and gave optimistic
+  mismatch. Every hand run now uses the same start-up lines as the sign-off.
+
+Wake-up glitch of the comparators
+  With the heavier NMOS gate line ng and the wider comparator tail, each
+  comparator's bias node reaches its operating point about 0.15 us after
+  the ready replica and the source monitors are satisfied, and its output
+  then glitches high for 50 to 70 ns when the error is near the window.
+  At tt, with +60 mV of error, the glitch overlapped RDY by 10 ns and
+  fired the push source (wake bench, wakeup_quiet, 2 misfires at tt and
+  ff_hot). The ready delay capacitor was raised from 9 by 9 um to 11 by
+  11 um, so RDY waits about 250 ns after ok and SOK.
+
+Layout and extraction
+---------------------
+
+Each drawn cell is built by its script under ``layout/`` (``make layout``).
+The failures below were met while the scripts were written, and each was
+found by ``signoff extract`` or by the drawn checks of the cell's own
+configuration.
+
+Bias gate contacts on both sides
+  The generator alternates the gate contacts of a short multi-finger device
+  top and bottom, even with the bottom contacts turned off. The gate stubs
+  of the op-amp pair (four 5 um fingers at L = 0.18) crossed the drain
+  fingers and shorted VREF to half the bias. The pair is now four separate
+  devices a side, in the order ABAB BABA.
+
+Bias body stub on the source
+  The body via sat on the guard strip 0.4 um from its left end, which on a
+  minimum device is where the source stub runs, so several sources were
+  shorted to their bodies. The strip is extended 0.5 um to the left and the
+  body via sits on the extension.
+
+Bias well spacing and via enclosure
+  Separate PMOS wells 1.4 um apart broke the 1.27 um well spacing, because
+  the well reaches 0.27 um beyond the generator's bounding box. The devices
+  are now 1.9 um apart. Square via pads of 0.26 um lacked the 0.085 um end
+  enclosure, so via pads are 0.26 by 0.32 um. Track pieces with a single
+  via were under the metal3 area rule, so every track is at least 1 um long.
+
+Bias guard strip found in the wrong frame
+  The script compared a device's own coordinates with placed ones when it
+  looked for the lowest metal1 strip of each guard ring. It held while
+  every device sat above y = 0 and failed once the devices hung below it,
+  leaving 20 PMOS bodies unconnected. The comparison is now made in the
+  device's own frame.
+
+Bias wake-up on the extracted layout
+  With every strap at the end of the row and the tracks in the order met,
+  each two-sided net ran the length of the row. The ready comparator, whose
+  tail carried 26 nA, then took 0.36 us to flip, and the macro woke in
+  1.56 us at tt against 0.53 us on the schematic (wake bench, tt). Each net
+  is now strapped at one of its own terminals, short nets take the tracks
+  nearest the row and share them, and the capacitors and park devices sit
+  beside their nodes. That gave 0.72 us. The ready comparator's tail was
+  then raised to a quarter of the master unit (0.25 uA), which gave
+  0.52 us at ss_cold on the extracted bias.
+
+Level shifter subcells written empty
+  Magic found an older cell of the same name in the build folder and wrote
+  its generated subcells as empty files. Each cell is now built in a folder
+  that is emptied first.
+
+Level shifter foot gate contacts
+  The foot switches, at nf = 8 and L = 0.15, had the same alternating gate
+  contacts as the bias pair, which blocked the source ties. The feet are
+  L = 0.26, the shortest length at which every contact stays on one side.
+
+Comparator wiring capacitance
+  The first comparator layout took every terminal up a metal3 column to a
+  metal4 track between the device rows. The preamp nodes carried about
+  28 fF of wiring each and the tail 41 fF, against the 10 fF and 15 fF with
+  which the schematic was sized, and the extracted delay at ss_cold, level
+  1.3, rose from about 37 ns to 50.2 ns.
+
+Comparator script names
+  A Tcl procedure named ``snap`` replaced Magic's own command, which the
+  device generators call, and a loop variable named ``nets`` overwrote the
+  list of tracks so that most tracks were never drawn. Both were renamed.
+
+Delay and trip bench steps
+  A 2 ns maximum step in the second pass of the delay bench misread the
+  delay by 1.4 ns, so the bench uses 1 ns (0.2 ns from the 0.1 ns figure at
+  tt). A 20 ns maximum step in the trip bench lost the push release, so the
+  trip bench uses 10 ns.
