@@ -5,8 +5,8 @@
 * Wide in weak inversion, so that the 8 uA tail keeps most of its current near 0.06 V at a 0.5 V tap in ss_cold.
 * L is 0.5 to keep IB light. At L 1 the 1 uA reference needed 0.3 us to pull IB down from VDD at wake-up.
 xmref IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Ratio 66/8 rather than 63/8. The extra 0.4 uA buys back delay lost to the drawn pair's own finger capacitance.
-xmtail ts IB VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
+* Ratio 69.6/8 rather than 63/8. The extra 0.8 uA buys back delay lost to the drawn wiring on dm and dp.
+xmtail ts IB VDD VDD sky130_fd_pr__pfet_01v8 w=69.6 l=0.5 ad=20.18 as=20.18 pd=139.78 ps=139.78
 * Series switch stacks a second off device under the wide tail in power down. Wide, so that it drops
 * about 2 mV of the tail headroom. L is 0.3, the shortest that keeps a gate contact on every finger.
 xmten tail enb ts VDD sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=4.64 as=3.48 pd=36.64 ps=27.48
@@ -32,12 +32,13 @@ xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=1.4 ad=0.133 as=0.133 pd=1.5
 * 0.4 uA, drawn only while OUT is high
 xmgp stage IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * Short and wide for the lowest threshold, so that dm has less to climb before the stage trips.
-xmgn stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgn stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output inverter
 xmon OUT stage VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Long PMOS, since it is the off device in power down and leaks about 40 nA at ff_hot with L 0.15.
-xmop OUT stage VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Short PMOS, because at ss_cold a long one only wins over xmon once stage is below 0.4 V, which cost
+* about 3 ns. Two fingers, so that the OUT and stage risers clear each other. It leaks about 0.1 uA at ff_hot in power down.
+xmop OUT stage VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.25 ad=0.319 as=0.638 pd=2.78 ps=5.56
 
 * power down
 * Parking IB at VDD turns off the tail and the stage source. Pulling stage high holds OUT low.

@@ -80,6 +80,16 @@ proc mos {type name w l nf x y nets args} {
     via1 $cx $vy
     terminal $netg $cx $vy
 
+    # join the bottom gate bar on metal3, because short fingers get their contacts on alternate sides
+    if {$nf > 1 && $l < 0.3 && $gateside eq "top"} {
+        set vb [expr {$far - 0.045}]
+        via1 $cx $vb
+        rect metal2 [expr {$cx - 0.24}] [expr {$vb - 0.24}] [expr {$cx + 0.24}] [expr {$vb + 0.24}]
+        via2 $cx $vb
+        via2 $cx $vy
+        rect metal3 [expr {$cx - 0.2}] [expr {$vb - 0.2}] [expr {$cx + 0.2}] [expr {$vy + 0.2}]
+    }
+
     # source and drain strips
     if {$nf == 1} {
         set xa [expr {$cx - $pitch / 2.0}]
@@ -120,7 +130,7 @@ proc place {x y gap list} {
     foreach {type name w l nf side pins} $list {
         set gateside $side
         set extra {}
-        if {$name eq "xmin"} { set extra {viagt 100} }
+        if {$name in {xmin xmop}} { set extra {viagt 100} }
         if {$name in {xdl xdr}} { set extra {viagb 100} }
         set d [mos $type $name $w $l $nf $x $y $pins {*}$extra]
         set x [expr {[lindex $d 1] + $gap}]
@@ -163,7 +173,7 @@ set prow_bottom [expr {$ybase + [llength $nets] * $pitch + 0.4}]
 # The dummies keep no strip terminals, so that the tail bar can cross them.
 set prow [place -10 $prow_bottom $gap {
     pfet xmss 0.42 0.15 1 bottom {VDD stage EN}
-    pfet xmop 0.84 0.5 1 top {VDD OUT stage}
+    pfet xmop 2.2 0.25 2 top {VDD OUT stage}
     pfet xmgp 3.2 0.5 1 bottom {VDD stage IB}
     pfet xdl 10 0.5 2 bottom {{} {} VDD}
     pfet xmp1 30 0.5 6 bottom {tail dp INP}
@@ -172,7 +182,7 @@ set prow [place -10 $prow_bottom $gap {
     pfet xmp2 30 0.5 6 bottom {tail dp INP}
     pfet xdr 10 0.5 2 bottom {{} {} VDD}
     pfet xmten 24 0.3 6 bottom {tail ts enb}
-    pfet xmtail 66 0.5 12 bottom {VDD ts IB}
+    pfet xmtail 69.6 0.5 12 bottom {VDD ts IB}
     pfet xmref 8 0.5 2 bottom {VDD IB IB}
     pfet xmsb 0.42 0.15 1 bottom {VDD IB EN}
     pfet xmip 0.42 0.5 1 bottom {VDD enb EN}
@@ -212,7 +222,7 @@ set urow_bottom [expr {$bar(OUT) + 0.7}]
 # output and stage devices above the stage pfets, loads mirrored about the quad centre
 set urow [place [expr {$l0 - 0.05}] $urow_bottom $gap {
     nfet xmon 0.42 0.15 1 bottom {VSS_top OUT stage}
-    nfet xmgn 4 0.15 1 bottom {VSS_top stage dm}
+    nfet xmgn 6 0.15 1 bottom {VSS_top stage dm}
 }]
 set loads {
     nfet xmcm 0.42 0.15 1 top {VSS_top dm enb_top}
