@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 
 # whole macro in the buck bench at typical
 main:
-	$(SIGNOFF) sim $(CONFIG) system --corner tt --out build/main -j 1
+	$(SIGNOFF) sim $(CONFIG) system --corner tt --out build/main -j $(JOBS)
 
 test: pytest signoff
 
@@ -66,10 +66,16 @@ standin:
 	cd build/standin && ngspice -b ../../benches/standin.sp > standin.log
 	$(PYTHON) -m arnbb.steps build/standin/standin_9p0ma.dat build/standin/standin_11p4ma.dat
 
-# datasheet plot from the main job's waveforms
-plots: main
+# datasheet plot from the main job's waveforms, and the picture of the drawn core
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+plots: main layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m arnbb.plots build/main/spec/system/tt/system.dat doc/system_tt.png
+	for cell in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell --out build/extract/$$cell --to build/extracted || exit 1; \
+	done
+	$(KLAYOUT_PYTHON) arnbb/layout_picture.py doc/layout.png $(foreach cell,$(DRAWN),build/extracted/$(cell).gds)
 
 clean:
 	rm -rf build

@@ -314,3 +314,80 @@ Delay and trip bench steps
   delay by 1.4 ns, so the bench uses 1 ns (0.2 ns from the 0.1 ns figure at
   tt). A 20 ns maximum step in the trip bench lost the push release, so the
   trip bench uses 10 ns.
+
+Crossed corners
+---------------
+
+``make crossings`` runs each block's shortest bench once at the six
+crossings that the ranges allow, with the bias, the level shifter and the
+comparator extracted and the driver and sources from their schematics. The
+supply and temperature crossings move the locked ss_cold and ff_hot corners
+with ``--at``, and the passive crossings use the corners ss_rlow and
+ff_rhigh of ``crossings/crossings.toml``, which CI does not run. The table
+below is from that target on revision b6ea698. The start-up figure is the
+bias alone, the thresholds are the level shifter alone at level 0.9 V (no
+mismatch), the delay is the comparator alone at levels 0.5 and 1.3 V, and
+the currents are the drive bench (driver and sources in the whole macro)
+at 0.5 and 1.3 V out, settled and over the first 100 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up ratio
+     - Thresholds (mV)
+     - Comparator delay (ns)
+     - Source, settled (mA)
+     - Sink, settled (mA)
+     - First 100 ns, source and sink (mA)
+   * - ss, 85 C, 1.62 V
+     - 0.9998
+     - 103.8
+     - 33.3 to 34.0
+     - 8.80 to 8.83
+     - 9.25 to 9.26
+     - 9.1 to 10.7
+   * - ff, -40 C, 1.98 V
+     - 0.9998
+     - 95.8
+     - 27.3 to 28.2
+     - 11.29 to 11.42
+     - 10.75 to 10.78
+     - 10.5 to 15.2
+   * - ff, 85 C, 1.62 V
+     - 0.9997
+     - 101.5
+     - 26.4 to 27.1
+     - 10.84 to 11.12
+     - 10.87 to 10.92
+     - 11.2 to 14.1
+   * - ss, -40 C, 1.98 V
+     - 0.9998
+     - 97.8
+     - 33.9 to 34.9
+     - 8.80 to 8.92
+     - 8.75 to 9.29
+     - 7.0 to 9.4
+   * - ss, -40 C, 1.62 V, resistors and capacitors low
+     - 0.9998
+     - 95.1
+     - 34.8 to 37.8
+     - 11.80 to 11.91
+     - 12.25 to 12.33
+     - 11.6 to 14.7
+   * - ff, 85 C, 1.98 V, resistors and capacitors high
+     - 0.9997
+     - 104.5
+     - 26.9 to 27.4
+     - 8.49 to 8.59
+     - 8.19 to 8.27
+     - 7.2 to 10.3
+
+Every block keeps working at every crossing, and every figure that a row
+judges stays inside its limit: start-up 0.95 to 1.05, thresholds 70 to
+130 mV, delay at most 50 ns, current 7.5 to 12.5 mA. The highest settled
+current, 12.33 mA (sink at ss with low resistors), is closest to its limit,
+because VREF over the low resistor at -40 C is about 21% above nominal. No
+row was added for the crossings. The first 100 ns are not judged by a row:
+the fast crossings surge to 15.2 mA, and at ss, -40 C, 1.98 V the sink
+starts at 7.0 mA and reaches its settled 8.75 mA only after about 1 us.
