@@ -29,16 +29,17 @@ xmdm dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.122 as=0.122 pd=1.4
 xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=1.4 ad=0.133 as=0.133 pd=1.5 ps=1.5
 
 * gain stage
-* 0.4 uA, drawn only while OUT is high
-xmgp stage IB VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* 0.8 uA, drawn only while OUT is high. The stage must rise to the output inverter's threshold
+* on this current when the comparator releases, so it sets the release delay (about 70 ns at
+* ss_cold with 0.4 uA, which let the source carry the output past the opposite trip).
+xmgp stage IB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38
 * Short and wide for the lowest threshold, so that dm has less to climb before the stage trips.
-xmgn stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmgn stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output inverter
 xmon OUT stage VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Short PMOS, because at ss_cold a long one only wins over xmon once stage is below 0.4 V, which cost
-* about 3 ns. Two fingers, so that the OUT and stage risers clear each other. It leaks about 0.1 uA at ff_hot in power down.
-xmop OUT stage VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.25 ad=0.319 as=0.638 pd=2.78 ps=5.56
+* Long PMOS, since it is the off device in power down, and a low threshold keeps the release short.
+xmop OUT stage VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * power down
 * Parking IB at VDD turns off the tail and the stage source. Pulling stage high holds OUT low.
@@ -52,13 +53,12 @@ xmcm dm enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 .ends comparator
 
-* node loads, tt, 1.8 V, 0.17 V taps, wire loads included
-* node   C at rest   C at trip   current at rest        current fired
-* IB     135 fF      134 fF      1.0 uA                 1.0 uA
-* ts     170 fF      173 fF      5.9 uA                 5.9 uA
-* tail   210 fF      211 fF      5.9 uA                 5.9 uA
-* dp     53 fF       36 fF       3.6 uA                 0
-* dm     36 fF       40 fF       2.3 uA                 5.9 uA
-* stage  13 fF       12 fF       0                      0.4 uA
-* OUT    1 fF        2.5 fF      0                      0
-* enb    12 fF       12 fF       0                      0
+* node currents at tt and drawn wiring capacitance (signoff extract)
+* node   wiring   current at rest        current fired
+* IB     27 fF    1.0 uA                 1.0 uA
+* ts     20 fF    8.7 uA                 8.7 uA
+* tail   33 fF    8.7 uA                 8.7 uA
+* dp     19 fF    most of the tail       0
+* dm     19 fF    the rest               the tail
+* stage  8 fF     0                      0.8 uA
+* OUT    3 fF     0                      0

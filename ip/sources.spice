@@ -10,14 +10,16 @@ xmei2 enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=
 * there in power-down. Every copy is the bias unit (pg: W = 4, L = 1, 1 uA; ng: W = 1, L = 8, 1 uA),
 * as separate instances, in series stacks where a fraction of the unit is wanted.
 
-* push mirror, 3180 fingers of 1.8/1.5
+* push mirror, 3136 fingers of 1.8/1.5
+* 3136 rather than 3180 centres the push current between ss_cold at 0.5 V and ff_hot at 1.3 V,
+* whose 30-sample mean plus 3 sigma reached 12.59 mA with 3180.
 * 1.5 um fingers sit in strong inversion, where one finger mismatches by about 3.7% against 10.6% at 0.5 um (ss_cold),
 * and the single reference finger is the largest term of the push sigma.
 * A single wide device carries 40% less current per um, so the fingers keep the reference width.
-xmpo1 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1431 l=1.5 nf=795 ad=207.495 as=207.495 pd=1661.55 ps=1661.55
-xmpo2 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1431 l=1.5 nf=795 ad=207.495 as=207.495 pd=1661.55 ps=1661.55
-xmpo3 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1431 l=1.5 nf=795 ad=207.495 as=207.495 pd=1661.55 ps=1661.55
-xmpo4 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1431 l=1.5 nf=795 ad=207.495 as=207.495 pd=1661.55 ps=1661.55
+xmpo1 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1411.2 l=1.5 nf=784 ad=204.624 as=204.624 pd=1638.56 ps=1638.56
+xmpo2 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1411.2 l=1.5 nf=784 ad=204.624 as=204.624 pd=1638.56 ps=1638.56
+xmpo3 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1411.2 l=1.5 nf=784 ad=204.624 as=204.624 pd=1638.56 ps=1638.56
+xmpo4 dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1411.2 l=1.5 nf=784 ad=204.624 as=204.624 pd=1638.56 ps=1638.56
 
 * push switch, about 0.1 V at 10 mA and 1.3 V out
 xmps1 IOUT swp dp VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=43.5 pd=317.4 ps=317.4

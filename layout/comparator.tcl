@@ -173,8 +173,8 @@ set prow_bottom [expr {$ybase + [llength $nets] * $pitch + 0.4}]
 # The dummies keep no strip terminals, so that the tail bar can cross them.
 set prow [place -10 $prow_bottom $gap {
     pfet xmss 0.42 0.15 1 bottom {VDD stage EN}
-    pfet xmop 2.2 0.25 2 top {VDD OUT stage}
-    pfet xmgp 3.2 0.5 1 bottom {VDD stage IB}
+    pfet xmop 0.84 0.5 1 top {VDD OUT stage}
+    pfet xmgp 6.4 0.5 1 bottom {VDD stage IB}
     pfet xdl 10 0.5 2 bottom {{} {} VDD}
     pfet xmp1 30 0.5 6 bottom {tail dp INP}
     pfet xmm1 30 0.5 6 bottom {tail dm INM}
@@ -222,7 +222,7 @@ set urow_bottom [expr {$bar(OUT) + 0.7}]
 # output and stage devices above the stage pfets, loads mirrored about the quad centre
 set urow [place [expr {$l0 - 0.05}] $urow_bottom $gap {
     nfet xmon 0.42 0.15 1 bottom {VSS_top OUT stage}
-    nfet xmgn 6 0.15 1 bottom {VSS_top stage dm}
+    nfet xmgn 4 0.15 1 bottom {VSS_top stage dm}
 }]
 set loads {
     nfet xmcm 0.42 0.15 1 top {VSS_top dm enb_top}
