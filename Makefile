@@ -57,8 +57,10 @@ crossings: layout
 	done
 
 # 300-sample trip run at typical, outside CI
+TRIP_LEVELS ?= 0.5,1.3
+
 trip300: layout
-	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 300 --out build/trip300 -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 300 --at level=$(TRIP_LEVELS) --out build/trip300 -j $(JOBS)
 
 # buck bench with the ideal enhancer at both current extremes
 standin:

@@ -241,6 +241,34 @@ Wake-up glitch of the comparators
   ff_hot). The ready delay capacitor was raised from 9 by 9 um to 11 by
   11 um, so RDY waits about 250 ns after ok and SOK.
 
+Comparator release and the buck bench
+  A shorter, wider output PMOS (2.2/0.25) and a wider gain device gained
+  about 2 ns of detection delay at ss_cold, but they raised the output
+  inverter's threshold, and the stage then climbed to it on 0.4 uA. The
+  release delay grew from about 50 ns to 74 to 94 ns over the corners
+  (delay bench), the source carried the output up to 130 mV past zero
+  error, and the opposite source fired in the buck bench (function rows at
+  tt and ff_hot, clean steps 0 and 1). The output PMOS and the gain device
+  are back at 0.84/0.5 and 4 um, and the stage source was doubled to
+  0.8 uA, which flows only while the comparator fires. Runs of the delay
+  and system benches at 0.4, 0.6 and 0.8 uA gave release delays of 78 to
+  83, 72 to 77 and 69 to 74 ns at ss_cold, and at 4.7 nF the swing past
+  zero at ff_hot fell from 96 to 86 and 76 mV. With 0.4 uA one step at
+  ff_hot was still unclean. 0.6 and 0.8 uA both gave two clean steps at
+  tt and ff_hot, and 0.8 uA was kept for its margin.
+
+Detection delay margin
+  The design aimed at 45 ns, a 10% margin, at every corner and level on
+  the extracted core. Three changes were made toward it: the comparator
+  was resized under realistic wire loads (tail 54 to 63 um, lighter
+  devices on dm), it was redrawn with its preamp nodes on short bars
+  (ss_cold, level 1.3: 50.2 to 42.1 ns for the comparator alone), and its
+  tail was widened to 69.6 um. The push side at ss_cold, levels 1.3 and
+  1.4, still reads 47 and 49 ns in the whole macro, because the push step
+  raises the input that is already off while the tail keeps only 53 to
+  70 mV of headroom at a 0.5 V tap. The faster output stage that would
+  have gained 2 ns more was undone (above).
+
 Layout and extraction
 ---------------------
 

@@ -3,10 +3,14 @@ Design review
 
 The plan was reviewed before any circuit existed, by hand calculation
 against the specification and its locked rows. A second review of the plan
-added three cases (R11 to R13). Each row keeps the failing case, its
-severity, what the design does about it, and the run that covers it with
-its present result. Results are schematic figures from ``signoff run
-signoff/arnbb.toml`` unless another run is named.
+added three cases (R11 to R13), and a review of the first circuits, made
+from their netlists, waveforms and a few mismatch runs, added R14 to R21.
+Each row keeps the failing case, its severity, what the design does about
+it, and the run that covers it with its present result. Results come from
+``signoff run signoff/arnbb.toml`` on this revision unless another run is
+named. In that run the bias, the level shifter and the comparators are
+simulated from their extracted layouts, and the driver and the sources
+from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +42,8 @@ signoff/arnbb.toml`` unless another run is named.
        reference's excess current six times onto the gate, with a switched
        wake-up boost. The drive bench prints the mean over the first 100 ns
        and the current at 500 ns.
-     - Drive bench: 12.8 to 16.7 mA mean over the first 100 ns, 9.1 to
-       10.6 mA at 500 ns (printed, not gated). Wake-up 0.63 us at worst.
+     - Drive bench: 8.7 to 14.4 mA mean over the first 100 ns, 8.8 to 12.3 mA at 500 ns
+       (printed, not gated). Wake-up 0.81 us (0.95 us in 30 samples at ss_cold) at worst.
    * - R3
      - A ready flag at half the bias current lets an error of +60 mV,
        inside the final window, fire the push source, because the window
@@ -47,11 +51,12 @@ signoff/arnbb.toml`` unless another run is named.
      - Blocks wakeup_quiet
      - Ready waits for a replica of the shift current (a replica current
        into a scaled resistor, compared with VREF) and for both mirror
-       gates to be within about 15% of final, then a delay of about
-       170 ns. The replica threshold is 78% rather than 90%, because at 90%
-       the corner spread and mismatch held ready low in some samples
-       (design notes).
-     - Wake bench at 0, +60 and -60 mV: no misfire at any corner.
+       gates to carry two thirds of their final current, then a delay of
+       about 250 ns. The replica threshold is 78% rather than 90%, because
+       at 90% the corner spread and mismatch held ready low in some
+       samples (design notes).
+     - Wake bench at 0, +60 and -60 mV: no misfire at any corner, and none
+       in 30 mismatch samples at ss_cold (R19).
    * - R4
      - Source current at ff_hot: VREF/R gives 11.3 mA, and a drain term
        over 0.27 to 1.43 V adds about 13% at 0.5 V out, so the push reaches
@@ -61,26 +66,26 @@ signoff/arnbb.toml`` unless another run is named.
        IOUT through replica switches. A pull cascode was tried and had no
        headroom at 1.62 V (design notes), so the pull side uses the same
        scheme as the push side.
-     - Drive bench at 0.5, 0.9 and 1.3 V at every corner: push 8.91 to
-       10.52 mA, pull 9.26 to 9.85 mA.
+     - Drive bench at 0.5, 0.9 and 1.3 V at every corner: push 8.88 to 11.02 mA,
+       pull 9.45 to 10.80 mA. Crossings: 8.19 to 12.33 mA (design notes).
    * - R5
      - Preamp loads sized like the pair put about 95 fF on each preamp
        output, so the preamp alone takes 40 to 62 ns.
      - Blocks the delay rows
-     - Long, narrow loads, a 6 uA tail and a short, wide gain device. The
-       preamp nodes are 36 to 53 fF, above the 20 fF aim, and the
-       comparator file lists each node's capacitance and current.
-     - Delay bench at both levels and every corner: 38.8 ns at worst
-       (ss_cold, level 1.3 V). The 25 ns stretch goal is missed (30.0 ns
-       at tt).
+     - Long, narrow loads, an 8.7 uA tail and a short, wide gain device.
+       The drawn preamp nodes carry 19 fF of wiring each, and the
+       comparator file lists each node's wiring and current.
+     - Delay bench on the extracted core at every corner and level:
+       push 47.0 ns and pull 45.0 ns at worst (ss_cold, level 1.3 V). The 25 ns stretch goal is missed (36.0 ns at tt).
    * - R6
      - A trip budget of 28.2 mV against 30 mV leaves too little for the
        scatter of a 30-sample sigma.
      - Risks the trip rows
-     - Design sigma held near 6 mV at the input. The comparator came out
-       at 1.85 mV at the tap (5.5 mV at the input), a little over its share.
+     - Design sigma held near 6 mV at the input. With the core drawn the
+       push side reads 6.6 to 7.3 mV and the pull side 4.9 to 5.7 mV.
      - Trip bench, 30 samples, every corner and both levels: mean ± 3
-       sigma within 75.6 to 128.6 mV. The 300-sample run is not made yet.
+       sigma within 73.3 to 127.5 mV (push) and 77.2 to 126.2 mV (pull). ``make trip300`` at tt: @TRIP300@ (design
+       notes).
    * - R7
      - At a 0.10 V tap in ss_cold the PMOS input is in triode, and a
        strong-inversion shift sink near ground loses current.
@@ -91,29 +96,31 @@ signoff/arnbb.toml`` unless another run is named.
        point is ss_cold at a 0.5 V tap (0.06 to 0.08 V, under the 0.1 V
        aim).
      - Trip and delay benches at level 0.5, system bench at 0.4 V: met.
-       The tail shortfall is listed in signoff/pending.
+       The tail shortfall slows the push side at high levels, which is
+       why its delay margin falls short (delay_margin in
+       signoff/pending).
    * - R8
      - An NMOS pass device under a PMOS master diode cannot put 0.6 V
        across the resistor hot at 1.62 V.
      - Risks bias_startup and every bias-derived row
      - The op-amp's second stage is the PMOS device that drives the
        resistor, and its gate is the master gate.
-     - Startup bench 0.9994 to 0.9998, V-to-I loop margin 69.6 degrees
-       at worst.
+     - Startup bench 0.9994 to 1.0002, V-to-I loop margin 64.3 degrees at worst.
    * - R9
      - The 1:3800 mirror ratio has a mismatch sigma near 9% (PMOS), so a
        3-sigma part misses 10 mA within 25%.
      - Minor, no locked row runs mismatch on the drive bench
-     - Stated in the datasheet. The hand estimate for the first cut is
-       7.4% sigma (push) and 4.9% (pull). A mismatch run of the drive bench
-       is not made yet.
-     - Open, listed in signoff/pending.
+     - The mirror chain was redesigned and mismatch rows were added under
+       R14.
+     - The R14 rows.
    * - R10
      - The quiescent table summed wrongly, and a fault aimed at the model
        row would rerun the model bench at three corners.
      - Minor
-     - The budget is taken from the supply bench. Faults are not built yet.
-     - supply bench, CI time printed by .ci/run.
+     - The budget is taken from the supply bench. The circuit fault is
+       aimed at the wake bench and the layout fault at the bias LVS. The
+       fault that moves a model figure is not built yet.
+     - Supply bench, and the wall time printed by .ci/run.
    * - R11
      - With a PMOS pair loaded by an NMOS mirror driving the PMOS master
        gate, the pair leaves saturation at 1.98 V and -40 C, and the tail
@@ -123,7 +130,7 @@ signoff/arnbb.toml`` unless another run is named.
        mirrored to the master gate, with a short, wide pair.
      - Row bias_startup_crossings, the startup bench at -40 and 85 C at
        each corner's supply, so also ff at -40 C and 1.98 V and ss at 85 C
-       and 1.62 V: 0.9994 to 0.9998.
+       and 1.62 V: 0.9994 to 1.0002.
    * - R12
      - The feedback loops around the mirror gate buffers had no stability
        check, and a rough estimate gave under 10 degrees.
@@ -131,15 +138,87 @@ signoff/arnbb.toml`` unless another run is named.
      - The loop bench breaks each buffer loop at its reference gate, with
        the source on and off, beside the V-to-I loop, and reports the
        lowest margin.
-     - Loop bench, row bias_stability: lowest margin 56.8 degrees (pull
-       buffer with the source on, ss_cold).
+     - Loop bench, row bias_stability: lowest margin 64.3 degrees (the V-to-I loop at ss_cold), and 70.7 degrees or more on the buffer loops.
    * - R13
      - Nothing bounds the output capacitor from below. With 2.2 nF the
        release delay carries the output past the opposite trip, and the
        macro oscillates at 10 mA.
      - Blocks the function with a small capacitor
-     - The pin table states a minimum output capacitance of 5.6 nF:
-       12.5 mA times a 64 ns effective release delay over a 142 mV window
-       (3 sigma).
+     - The pin table first stated 5.6 nF (12.5 mA times a 64 ns effective
+       release delay over a 142 mV window), and now states 7.2 nF, derived
+       again from the closure surge under R16.
      - Row function_min_output_cap, the system bench at 5.6 nF at every
        corner: 2 clean steps.
+   * - R14
+     - Source and sink current with mismatch at ss_cold, 0.5 V out: a
+       21-sample run gave sigma 10.3% (push) and 13.2% (pull), and 4 of 42
+       sources fell under 7.5 mA, because each reference passed four mirror
+       stages from the bias.
+     - Risks yield on source_current and sink_current
+     - Each reference is one stage from the bias master gate (pg) or the
+       NMOS gate line (ng), copied by many master units as separate
+       instances. The mirror fingers are long (push 1.8/1.5, pull 0.53/2).
+       The gate monitors trip at two thirds of the final current.
+     - Rows source_current_mismatch_cold and sink_current_mismatch_cold
+       (ss_cold, 0.5 V) and _hot (ff_hot, 1.3 V), drive bench, 30 samples,
+       mean ± 3 sigma: push 7.91 to 12.07 mA and pull 8.23 to 11.91 mA, sigma 3.0 to 4.4%.
+   * - R15
+     - Units copied with m= share one mismatch draw, so the first mismatch
+       run of the sources read several stages wrongly.
+     - Minor, falsified any mismatch run of the sources
+     - No source unit is copied with m=. Every copy is its own instance.
+     - The R14 rows.
+   * - R16
+     - The first 100 ns after closure carried 12.8 to 16.7 mA, while the
+       minimum output capacitor was derived with 12.5 mA, and a firing
+       just past the window lasts about 85 ns.
+     - Risks the function at the stated minimum capacitor
+     - A capacitor driven from the switch line returns the closure kick to
+       the mirror gate. The push still averages up to 14.4 mA (nominal) over the first
+       100 ns at ff_hot, so the minimum output capacitance is derived again
+       from the +3 sigma surge: 15.9 mA × 64 ns / 142 mV = 7.2 nF. The
+       short-firing row was set at 6.8 nF from a first run of the surge
+       (15.0 mA), which is below the bound now stated.
+     - Row function_short_firing, system bench at 6.8 nF with a command
+       step from 0.9 to 1.02 V and back and from 0.9 to 0.78 V and back,
+       every corner: 2 clean steps in every run. Row function_min_output_cap at 5.6 nF: 2 clean steps.
+   * - R17
+     - Wire loads of 2 to 3 fF inside the comparator, where a drawn
+       common-centroid quad puts 5 to 10 fF on each drain, put the
+       extracted delay near its limit.
+     - Risked the delay rows on the extracted core
+     - The comparator was sized with 10 fF on each preamp node, 15 fF on
+       the tail, 4 fF on the stage and 30 fF on each tap, then drawn with
+       the preamp nodes on short bars beside the quad (extracted wiring:
+       dp and dm 18.7 fF, tail 32.5 fF). Its tail, gain device and output
+       inverter were resized for speed.
+     - Delay rows on the extracted core at every corner: push 47.0 ns and pull 45.0 ns at worst (ss_cold, level 1.3 V), and 41.5 ns for the comparator alone.
+   * - R18
+     - The delay bench never put the comparators at the ends of the
+       command range, where the pull comparator's tail keeps 60 to 80 mV.
+     - Minor
+     - Rows at the range ends.
+     - Rows detection_delay_push_range_ends and _pull_range_ends, levels
+       0.4 and 1.4 V: push 49.0 ns and pull 45.0 ns at worst (ss_cold, level 1.4 V), inside 50 ns but short of the 10% margin aimed for.
+   * - R19
+     - With the ready flag at 78% of the shift replica, a 3-sigma part can
+       trip near 59 mV during wake-up, and the wake bench ran no mismatch.
+     - Risks wakeup_quiet on a 3-sigma part
+     - Row with mismatch. The ready delay was also raised to about 250 ns,
+       because the comparators wake after the flag's conditions hold and
+       glitch for 50 to 70 ns (design notes).
+     - Row wakeup_quiet_mismatch, wake bench at ss_cold, 30 samples: no misfire in any sample.
+   * - R20
+     - The replica switch was 1:2857 of the push switch, not the mirror
+       ratio, so the reference saw less drop than the output.
+     - Minor, a crossing
+     - Each replica switch is a series stack scaled to its mirror ratio
+       (push three 0.55/0.15, pull six), within 3%.
+     - Drive bench at every corner and at the crossings (design notes).
+   * - R21
+     - The quiescent row reads only the supply current, while the four
+       90 kOhm dividers draw from VCMD and VSNS.
+     - Minor
+     - The supply bench prints both pin currents, and the README and the
+       datasheet state them beside the quiescent current.
+     - Supply bench at tt: 19.3 uA from each of VCMD and VSNS at 0.9 V (16.5 to 23.1 uA over the corners).

@@ -1,12 +1,12 @@
 # arnbb
 
-arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a cellular transmitter. It is the bang-bang transient enhancer that sits beside the buck converter. A continuous-time window comparator watches the error between the envelope command VCMD and the modulator output VSNS. When the error leaves a window of about ±100 mV, a 10 mA push or pull source is switched onto the output node IOUT until the error is back inside the window, so the output follows fast envelope steps while the buck loop keeps its steady-state accuracy. The macro draws about 35 µA when enabled and powers down between transmit slots.
+arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a cellular transmitter. It is the bang-bang transient enhancer that sits beside the buck converter. A continuous-time window comparator watches the error between the envelope command VCMD and the modulator output VSNS. When the error leaves a window of about ±100 mV, a 10 mA push or pull source is switched onto the output node IOUT until the error is back inside the window, so the output follows fast envelope steps while the buck loop keeps its steady-state accuracy. The macro draws about 39 µA when enabled and powers down between transmit slots.
 
 ```
- VCMD ─┬─[÷3]──────────────┐                                    ┌─[push mirror 1:3800]─┐
+ VCMD ─┬─[÷3]──────────────┐                                    ┌─[push mirror 1:3180]─┐
        ├─[÷3, +33 mV]──────┼──► comparator up ──┐               │                      ├──► IOUT
  VSNS ─┼─[÷3, +33 mV]──────┤                    ├─► driver ─────┤                      │
-       └─[÷3]──────────────┴──► comparator dn ──┘  (BBM)        └─[pull mirror 1:3800]─┘
+       └─[÷3]──────────────┴──► comparator dn ──┘  (BBM)        └─[pull mirror 1:3280]─┘
                                                      │  UP, DN
  VREF ──► bias: op-amp forces VREF across 150 kΩ res_high_po, start-up, ready ──► every current
  EN ────► bias, divider feet, comparators, driver, sources
@@ -16,31 +16,39 @@ Both inputs are divided by three in matched res_high_po dividers. PMOS shift sou
 
 ## Results
 
-Every figure below is a schematic figure from the whole-macro benches, taken from `signoff run signoff/arnbb.toml` (the run that `make test` makes) on this revision, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). No layout is drawn yet, so no figure is extracted, and the Verilog-A model is not built, so no figure comes from a model. The worst figure over corners and bench parameters is given.
+The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `make test` on this revision (`signoff run` on `signoff/arnbb.toml` and on the three cells' own configurations), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure over corners and bench parameters is given, with its margin to the limit. The Verilog-A model is not built yet, so no figure comes from a model.
 
-| Row | Limit | Result | Worst at | Source |
-|---|---|---|---|---|
-| Detection delay, push | ≤ 50 ns | 38.8 ns | ss_cold, level 1.3 V | schematic |
-| Detection delay, pull | ≤ 50 ns | 36.8 ns | ss_cold, level 1.3 V | schematic |
-| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 76.3 to 128.6 mV | ss_cold, level 1.3 V | schematic |
-| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 77.8 to 124.1 mV | ss_cold and ff_hot | schematic |
-| Quiescent current, enabled | ≤ 40 µA | 35.4 µA | tt | schematic |
-| Power-down current | ≤ 1 µA | 0.49 µA | ff_hot, 85 C | schematic |
-| Wake-up to valid detection | ≤ 1 µs | 0.63 µs | ss_cold | schematic |
-| Misfires during wake-up (0, ±60 mV) | 0 | 0 | every corner | schematic |
-| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.91 to 10.52 mA | ss_cold, ff_hot | schematic |
-| Pull current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 9.26 to 9.85 mA | ss_cold, ff_hot | schematic |
-| Clean steps in the buck bench, tt | ≥ 2 | 2 | tt | schematic |
-| Clean steps in the buck bench, every corner | ≥ 2 | 2 | every corner | schematic |
-| Clean steps with the minimum output capacitor (5.6 nF) | ≥ 2 | 2 | every corner | schematic |
-| Bias start-up, resistor voltage over VREF | 0.95 to 1.05 | 0.9994 to 0.9998 | ff_hot | schematic |
-| Bias start-up at -40 and 85 C at each corner's supply | 0.95 to 1.05 | 0.9994 to 0.9998 | ff_hot, 85 C | schematic |
-| Phase margin, lowest of the V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 56.8° | ss_cold (pull buffer, source on) | schematic |
-| Model delay against the transistors | ≤ 20% | not measured | | model not built |
-| Stretch: detection delay at tt | ≤ 25 ns | 30.0 ns (missed) | tt, level 1.3 V | schematic |
-| Stretch: hysteresis | 10 to 30 mV | 8.97 to 14.99 mV (missed) | ff_hot, level 0.5 V | schematic |
+![The drawn core: bias (left), level shifter (middle) and comparator (right)](doc/layout.png)
 
-Rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+| Row | Limit | Result | Margin | Worst at | Source |
+|---|---|---|---|---|---|
+| Detection delay, push | ≤ 50 ns | 47.0 ns | 6% | ss_cold, level 1.3 V | extracted core |
+| Detection delay, pull | ≤ 50 ns | 45.0 ns | 10% | ss_cold, level 1.3 V | extracted core |
+| Detection delay at the ends of the command range, push and pull | ≤ 50 ns | 49.0 and 45.0 ns | 2% and 10% | ss_cold, level 1.4 V | extracted core |
+| Detection delay, comparator alone | ≤ 50 ns | 41.5 ns | 17% | ss_cold, level 1.3 V | extracted comparator |
+| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 73.3 to 127.5 mV | 3.3 and 2.5 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
+| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 77.2 to 126.2 mV | 7.2 and 3.8 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
+| Threshold set by the level shifter alone, mean ± 3σ (30 samples) | 70 to 130 mV | 84.8 to 112.3 mV | 14.8 mV | ss_cold, level 1.3 V | extracted level shifter |
+| Quiescent current, enabled | ≤ 40 µA | 38.9 µA | 1.1 µA | tt | extracted core |
+| Power-down current | ≤ 1 µA | 0.50 µA | 0.50 µA | ff_hot, 85 C | extracted core |
+| Wake-up to valid detection | ≤ 1 µs | 0.81 µs | 19% | ss_cold | extracted core |
+| Misfires during wake-up (0, ±60 mV) | 0 | 0 | | every corner | extracted core |
+| Misfires during wake-up, 30 samples | 0 | 0 | | ss_cold | extracted core |
+| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.88 to 11.02 mA | 1.38 mA | ss_cold 0.9 V, ff_hot 1.3 V | schematic sources |
+| Pull current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 9.45 to 10.80 mA | 1.70 mA | ff_hot 0.5 V | schematic sources |
+| Push current, mean ± 3σ (30 samples) | 7.5 to 12.5 mA | 7.91 to 12.07 mA | 0.41 mA | ss_cold 0.5 V | schematic sources |
+| Pull current, mean ± 3σ (30 samples) | 7.5 to 12.5 mA | 8.23 to 11.91 mA | 0.59 mA | ff_hot 1.3 V | schematic sources |
+| Clean steps in the buck bench, tt and every corner | ≥ 2 | 2 | | every corner | extracted core |
+| Clean steps at 5.6 nF | ≥ 2 | 2 | | every corner | extracted core |
+| Clean steps for a step just past the window and back, at 6.8 nF | ≥ 2 | 2 | | every corner, up and down first | extracted core |
+| Bias start-up, resistor voltage over VREF, also at -40 and 85 C at each corner's supply | 0.95 to 1.05 | 0.9994 to 1.0002 | 4.9% | ff_hot | extracted core |
+| Bias start-up, bias alone | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted bias |
+| Phase margin, lowest of the V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 64.3° | 19.3° | ss_cold (V-to-I loop) | extracted core |
+| Model delay against the transistors | ≤ 20% | not measured | | | model not built |
+| Stretch: detection delay at tt | ≤ 25 ns | 36.0 ns (missed) | | tt, level 1.3 V | extracted core |
+| Stretch: hysteresis | 10 to 30 mV | 2.0 to 10.6 mV (missed) | | ff_hot, level 0.5 V | extracted core |
+
+The three drawn cells pass DRC (KLayout and Magic), LVS and extraction in their own configurations, whose verdicts are SIGNOFF PASS. The whole macro ends in SIGNOFF OPEN, open only on the model row. The design aimed at a 10% margin on the detection delay and 5 mV on the trip rows, and both fall short at the corners named above. These items, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
@@ -48,10 +56,10 @@ You need the tools below, with the SKY130 PDK under `$PDK_ROOT`. Two commands do
 
 ```
 make        # main job: the whole macro in the buck bench at tt, printing its figures
-make test   # Python tests, then signoff run signoff/arnbb.toml over every row and corner
+make test   # Python tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values), and `make plots` remakes the datasheet plot from the main job.
+`make layout` draws the bias, the level shifter and the comparator in Magic from their scripts under `layout/`. `make crossings` runs each block's shortest bench at the six crossed corners, `make trip300` runs the 300-sample trip bench at tt, and `make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values). Their results are recorded in `doc/design_notes.rst`. `make plots` remakes the datasheet plot from the main job and the layout picture.
 
 ## Pins
 
@@ -60,22 +68,23 @@ make test   # Python tests, then signoff run signoff/arnbb.toml over every row a
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | input | high: enabled; low: powered down, both sources off |
 | VREF | input | 0.6 V from the chip's reference, drives gates only |
-| VCMD | input | envelope command, 0.4 to 1.4 V, loaded by two 90 kΩ dividers |
-| VSNS | input | modulator output, sensed, loaded by two 90 kΩ dividers |
-| IOUT | inout | push and pull current, 0.5 to 1.3 V. It must join VSNS at the output capacitor, which must be at least 5.6 nF |
+| VCMD | input | envelope command, 0.4 to 1.4 V, loaded by two 90 kΩ dividers (19.3 µA at 0.9 V, none in power-down) |
+| VSNS | input | modulator output, sensed, loaded by two 90 kΩ dividers (the same) |
+| IOUT | inout | push and pull current, 0.5 to 1.3 V. It must join VSNS at the output capacitor, which must be at least 7.2 nF |
 | UP, DN | output | push or pull source on, CMOS levels |
 
-The minimum output capacitance keeps a source from carrying the output past the opposite trip after it releases. It is the charge delivered after the release point over the narrowest window: 12.5 mA (the largest source current that the specification allows) times 64 ns (the longest effective release delay, from the swing past zero in the buck bench at each corner), over 142 mV (push release point plus pull trip point, mean less 3σ over the 30-sample trip runs), which gives 5.6 nF. The 4.7 nF of the buck bench is clean for the nominal part at every corner.
+The minimum output capacitance keeps a source from carrying the output past the opposite trip after it releases. It is the charge delivered after the release point over the narrowest window: 15.9 mA (the push current over the first 100 ns after closure at ff_hot, mean plus 3σ of 30 samples) times 64 ns (the longest effective release delay, from the swing past zero in the buck bench) over 142 mV (push release point plus pull trip point of a 3σ part), which gives 7.2 nF. The 64 ns and 142 mV were taken from the first macro and were not derived again for this revision. The buck bench holds two clean steps at every corner below that bound: at 6.8 nF for a step just past the window and back, and at 5.6 nF and 4.7 nF for the full step.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off, installed on the machine. It runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` |
+| `signoff` | the project's sign-off, installed on the machine. It runs every bench at every corner, checks the drawn cells (DRC, LVS, extraction) and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` |
 | ngspice | every bench (SKY130 models from `$PDK_ROOT/sky130A/libs.tech/combined`) |
+| Magic, Netgen, KLayout | the drawn core (`make layout`), and the DRC, LVS and extraction that `signoff` runs |
 | Python 3 with numpy and pytest | step counting, the loop bench and the tests |
-| matplotlib | `make plots` only, installed by that target |
-| make | the two commands above |
+| matplotlib, and KLayout's Python module (`$PYTHON_EXE`) | `make plots` only |
+| make | the commands above |
 
 `.ci/run` installs make, numpy and pytest, runs `make test`, and prints `signoff/pending` and its wall time.
 
@@ -84,8 +93,10 @@ The minimum output capacitance keeps a source from carrying the output past the 
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block (bias, level_shift, comparator, driver, sources) and the top level `arnbb.spice` with the wire loads between blocks |
-| `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, startup, and the buck bench with the ideal stand-in |
-| `arnbb/` | Python: step counting for the buck bench, the loop-gain bench and the datasheet plot |
-| `signoff/` | `arnbb.toml` (the configuration), the locked limits, and `pending` |
+| `layout/` | one Magic Tcl script a drawn cell (bias, level_shift, comparator) |
+| `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), and the buck bench with the ideal stand-in |
+| `arnbb/` | Python: step counting for the buck bench, the loop-gain bench, the datasheet plot and the layout picture |
+| `signoff/` | `arnbb.toml` (the whole macro) and `bias.toml`, `level_shift.toml`, `comparator.toml` (the drawn cells), the locked limits, and `pending` |
+| `crossings/` | the configuration of the crossed corners that `make crossings` runs, outside CI |
 | `doc/` | datasheet, design review and design notes |
-| `tests/` | pytest tests and their inputs |
+| `tests/` | pytest tests and their inputs, and the planted faults under `tests/faults/` |
