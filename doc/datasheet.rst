@@ -122,7 +122,7 @@ Curves
 .. figure:: system_tt.png
 
    The whole macro in the buck bench at tt, stepping VCMD from 0.4 to 1.4 V
-   and back (system bench at tt, schematic, drawn by ``make plots``). The push source
+   and back (system bench at tt with the core extracted, from the run of ``make test`` on this revision, drawn by ``arnbb.plots`` as ``make plots`` does). The push source
    fires once on the rising step and the pull source once on the falling
    step. The slow ripple afterwards is the ringing of the bench's LC, whose
    Q is 10.
