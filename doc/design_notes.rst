@@ -352,7 +352,7 @@ comparator extracted and the driver and sources from their schematics. The
 supply and temperature crossings move the locked ss_cold and ff_hot corners
 with ``--at``, and the passive crossings use the corners ss_rlow and
 ff_rhigh of ``crossings/crossings.toml``, which CI does not run. The table
-below is from that target on revision b6ea698. The start-up figure is the
+below is from that target on revision 66a299f. The start-up figure is the
 bias alone, the thresholds are the level shifter alone at level 0.9 V (no
 mismatch), the delay is the comparator alone at levels 0.5 and 1.3 V, and
 the currents are the drive bench (driver and sources in the whole macro)
@@ -371,45 +371,45 @@ at 0.5 and 1.3 V out, settled and over the first 100 ns.
    * - ss, 85 C, 1.62 V
      - 0.9998
      - 103.8
-     - 33.3 to 34.0
-     - 8.80 to 8.83
+     - 35.3 to 36.1
+     - 8.66 to 8.67
      - 9.25 to 9.26
-     - 9.1 to 10.7
+     - 8.9 to 10.5
    * - ff, -40 C, 1.98 V
      - 0.9998
      - 95.8
-     - 27.3 to 28.2
-     - 11.29 to 11.42
+     - 28.7 to 29.6
+     - 11.12 to 11.24
      - 10.75 to 10.78
-     - 10.5 to 15.2
+     - 10.4 to 14.7
    * - ff, 85 C, 1.62 V
      - 0.9997
      - 101.5
-     - 26.4 to 27.1
-     - 10.84 to 11.12
+     - 28.4 to 29.1
+     - 10.70 to 10.96
      - 10.87 to 10.92
-     - 11.2 to 14.1
+     - 11.1 to 13.9
    * - ss, -40 C, 1.98 V
      - 0.9998
      - 97.8
-     - 33.9 to 34.9
-     - 8.80 to 8.92
-     - 8.75 to 9.29
-     - 7.0 to 9.4
+     - 35.0 to 36.0
+     - 8.64 to 8.72
+     - 8.76 to 9.28
+     - 7.0 to 9.0
    * - ss, -40 C, 1.62 V, resistors and capacitors low
      - 0.9998
      - 95.1
-     - 34.8 to 37.8
-     - 11.80 to 11.91
-     - 12.25 to 12.33
-     - 11.6 to 14.7
+     - 35.9 to 39.0
+     - 11.61 to 11.74
+     - 12.24 to 12.33
+     - 11.4 to 14.5
    * - ff, 85 C, 1.98 V, resistors and capacitors high
      - 0.9997
      - 104.5
-     - 26.9 to 27.4
-     - 8.49 to 8.59
+     - 28.4 to 28.9
+     - 8.36 to 8.46
      - 8.19 to 8.27
-     - 7.2 to 10.3
+     - 7.2 to 10.0
 
 Every block keeps working at every crossing, and every figure that a row
 judges stays inside its limit: start-up 0.95 to 1.05, thresholds 70 to
@@ -417,5 +417,5 @@ judges stays inside its limit: start-up 0.95 to 1.05, thresholds 70 to
 current, 12.33 mA (sink at ss with low resistors), is closest to its limit,
 because VREF over the low resistor at -40 C is about 21% above nominal. No
 row was added for the crossings. The first 100 ns are not judged by a row:
-the fast crossings surge to 15.2 mA, and at ss, -40 C, 1.98 V the sink
-starts at 7.0 mA and reaches its settled 8.75 mA only after about 1 us.
+the fast crossings surge to 14.7 mA, and at ss, -40 C, 1.98 V the sink
+starts at 7.0 mA and reaches its settled 8.76 mA only after about 1 us.
