@@ -419,3 +419,48 @@ because VREF over the low resistor at -40 C is about 21% above nominal. No
 row was added for the crossings. The first 100 ns are not judged by a row:
 the fast crossings surge to 14.7 mA, and at ss, -40 C, 1.98 V the sink
 starts at 7.0 mA and reaches its settled 8.76 mA only after about 1 us.
+
+Trip point, 300 samples
+-----------------------
+
+``make trip300`` runs the trip bench at tt with 300 mismatch samples. It
+was run on revision fdc5ce6 at level 1.3 V only (``TRIP_LEVELS=1.3``,
+2135 s on six cores), the level at which the 30-sample runs read widest.
+Level 0.5 V was not run, because both levels together would have taken
+more than an hour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt, level 1.3 V, 300 samples
+     - Mean
+     - Sigma
+     - Mean ± 3 sigma
+     - Lowest and highest sample
+   * - Push trip point
+     - 102.3 mV
+     - 6.78 mV
+     - 81.9 to 122.6 mV
+     - 85.9 and 121.4 mV
+   * - Pull trip point
+     - 102.5 mV
+     - 6.79 mV
+     - 82.1 to 122.9 mV
+     - 82.1 and 123.4 mV
+   * - Push hysteresis
+     - 10.0 mV
+     - 6.9 mV
+     -
+     - 2.1 and 30.1 mV
+   * - Pull hysteresis
+     - 10.5 mV
+     - 7.6 mV
+     -
+     - 2.3 and 40.7 mV
+
+Both trip rows hold with 300 samples, with about 7 mV to spare at either
+end. The 30-sample runs of the same revision read a push sigma of 7.7 mV
+at this corner and level, within the scatter of a 30-sample estimate. The
+hysteresis of single parts spreads from 2 to 41 mV, because the
+cross-coupled load devices that set it are small, so a part near the low
+end releases almost where it trips.

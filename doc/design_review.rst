@@ -84,7 +84,7 @@ from their schematics.
      - Design sigma held near 6 mV at the input. With the core drawn the
        push side reads 6.6 to 7.3 mV and the pull side 4.9 to 5.7 mV.
      - Trip bench, 30 samples, every corner and both levels: mean ± 3
-       sigma within 73.3 to 127.5 mV (push) and 77.2 to 126.2 mV (pull). ``make trip300`` at tt: @TRIP300@ (design
+       sigma within 73.3 to 127.5 mV (push) and 77.2 to 126.2 mV (pull). ``make trip300`` at tt: 81.9 to 122.6 mV (push) and 82.1 to 122.9 mV (pull) at level 1.3 V; level 0.5 V was not run (design
        notes).
    * - R7
      - At a 0.10 V tap in ss_cold the PMOS input is in triode, and a

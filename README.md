@@ -59,7 +59,7 @@ make        # main job: the whole macro in the buck bench at tt, printing its fi
 make test   # Python tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the bias, the level shifter and the comparator in Magic from their scripts under `layout/`. `make crossings` runs each block's shortest bench at the six crossed corners, `make trip300` runs the 300-sample trip bench at tt, and `make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values). Their results are recorded in `doc/design_notes.rst`. `make plots` remakes the datasheet plot from the main job and the layout picture.
+`make layout` draws the bias, the level shifter and the comparator in Magic from their scripts under `layout/`. `make crossings` runs each block's shortest bench at the six crossed corners, `make trip300` runs the 300-sample trip bench at tt (at both levels, or at the levels of `TRIP_LEVELS`), and `make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values). Their results are recorded in `doc/design_notes.rst`. `make plots` remakes the datasheet plot from the main job and the layout picture.
 
 ## Pins
 
