@@ -3,7 +3,7 @@
 arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a cellular transmitter. It is the bang-bang transient enhancer that sits beside the buck converter. A continuous-time window comparator watches the error between the envelope command VCMD and the modulator output VSNS. When the error leaves a window of about ±100 mV, a 10 mA push or pull source is switched onto the output node IOUT until the error is back inside the window, so the output follows fast envelope steps while the buck loop keeps its steady-state accuracy. The macro draws about 39 µA when enabled and powers down between transmit slots.
 
 ```
- VCMD ─┬─[÷3]──────────────┐                                    ┌─[push mirror 1:3180]─┐
+ VCMD ─┬─[÷3]──────────────┐                                    ┌─[push mirror 1:3136]─┐
        ├─[÷3, +33 mV]──────┼──► comparator up ──┐               │                      ├──► IOUT
  VSNS ─┼─[÷3, +33 mV]──────┤                    ├─► driver ─────┤                      │
        └─[÷3]──────────────┴──► comparator dn ──┘  (BBM)        └─[pull mirror 1:3280]─┘
