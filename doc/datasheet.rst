@@ -33,7 +33,8 @@ both with EN and the ready flag, keeps a dead time of about 3 ns between
 the two switch lines, and buffers them to UP and DN. The push source is a
 mirror of 3136 PMOS fingers of 1.8/1.5 um and the pull source one of 3280
 NMOS fingers of 0.53/2 um, each fed from a single reference finger whose
-current is copied from the bias master gate in one stage. Each reference
+current is copied in one stage from the bias master gate (pull) or from
+the bias's NMOS gate line (push). Each reference
 drain follows IOUT through a replica of its switch scaled to the mirror
 ratio, so the current holds within a few percent over 0.5 to 1.3 V. A
 buffer holds each large mirror gate and charges it at wake-up, and a
@@ -43,10 +44,10 @@ switch kicks onto the gate at closure.
 After EN rises, the ready flag stays low until a replica of the shift
 current has passed 78% of its final value and both mirror gates carry two
 thirds of their final current, then a further delay of about 250 ns covers
-the comparators' own wake-up. The macro takes 0.44 to 0.81 µs (wake bench, every corner) from EN to its
-first valid detection, and at most 0.95 µs in 30 mismatch samples at
-ss_cold, and an error of ±60 mV at wake-up fires no source, also in
-30 mismatch samples at ss_cold.
+the comparators' own wake-up. The macro takes 0.44 to 0.81 µs from EN to
+its first valid detection (wake bench, every corner), and at most 0.95 µs
+in 30 mismatch samples at ss_cold. An error of ±60 mV at wake-up fires no
+source, also in those 30 samples.
 
 Operating conditions
 --------------------
