@@ -205,7 +205,7 @@ set step [expr {round($pitch * 200)}]
 foreach {net x y layer side} $terminals { lappend reach($side,$net) $x }
 foreach key [array names reach] {
   set net [lindex [split $key ,] 1]
-  set xs [lsort -integer [concat $reach($key) [lindex [array get reach top,$net] 1] [lindex [array get reach bottom,$net] 1]]]
+  set xs [lsort -integer [concat [lindex [array get reach top,$net] 1] [lindex [array get reach bottom,$net] 1]]]
   set span($key) [list [expr {[lindex $xs 0] - 240}] [expr {max([lindex $xs end], [lindex $xs 0] + 160) + 240}]]
   lappend by_length [list $key [expr {[lindex $span($key) 1] - [lindex $span($key) 0]}]]
 }
@@ -215,9 +215,7 @@ foreach item [lsort -integer -index 1 $by_length] {
   lassign $span($key) left right
   for {set index 0} {1} {incr index} {
     set free 1
-    foreach used [array names busy $side,$index] {
-      foreach {a b} $busy($used) { if {$left < $b && $right > $a} { set free 0 } }
-    }
+    foreach {a b} [lindex [array get busy $side,$index] 1] { if {$left < $b && $right > $a} { set free 0 } }
     if {$free} break
   }
   lappend busy($side,$index) $left $right
