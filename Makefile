@@ -7,10 +7,10 @@ JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: main test pytest signoff standin plots layout crossings trip300 clean
+.PHONY: main test pytest signoff standin plots layout model crossings trip300 clean
 
 # whole macro in the buck bench at typical
-main:
+main: model
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --out build/main -j $(JOBS)
 
 test: pytest signoff
@@ -21,7 +21,7 @@ pytest:
 # every configuration in signoff/, each drawn cell's own too
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
@@ -37,6 +37,13 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl
 	rm -rf $(dir $@) && mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
 	test -s $@ || { tail -20 $(dir $@)magic.log; exit 1; }
+
+# Verilog-A model, compiled for ngspice's OSDI loader
+model: build/model/arnbb.osdi
+
+build/model/arnbb.osdi: model/arnbb.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # each block's shortest bench at the crossings that the ranges allow, outside CI
 CROSSINGS := \
@@ -68,12 +75,29 @@ standin:
 	cd build/standin && ngspice -b ../../benches/standin.sp > standin.log
 	$(PYTHON) -m arnbb.steps build/standin/standin_9p0ma.dat build/standin/standin_11p4ma.dat
 
-# datasheet plot from the main job's waveforms, and the picture of the drawn core
+# datasheet plots from the main job and from fresh runs under build/plots, and the picture of the drawn core
+# signoff sim exits with 1 when a row misses its limit, as the delay rows do at small overdrive, so only
+# its exit 2 stops a sweep. The plots then read only the values that signoff kept, and fail on a gap.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PLOT_CORNERS := tt ss_cold ff_hot
 
 plots: main layout
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) -m arnbb.plots build/main/spec/system/tt/system.dat doc/system_tt.png
+	$(PYTHON) -m arnbb.plots system doc/system_tt.png build/main/spec/system/tt/system.dat
+	for corner in $(PLOT_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) delay --corner $$corner --samples 0 --at level=0.9 --at overdrive=0.02,0.035,0.05,0.075,0.1 \
+	    --out build/plots/delay_$$corner -j $(JOBS) || test $$? -eq 1 || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) drive --corner $$corner --samples 0 --at vload=0.5,0.7,0.9,1.1,1.3 \
+	    --out build/plots/drive_$$corner -j $(JOBS) || test $$? -eq 1 || exit 1; \
+	done
+	$(PYTHON) -m arnbb.plots delay doc/delay_overdrive.png $(foreach corner,$(PLOT_CORNERS),build/plots/delay_$(corner))
+	$(PYTHON) -m arnbb.plots drive doc/source_current.png $(foreach corner,$(PLOT_CORNERS),build/plots/drive_$(corner))
+	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 30 --at level=0.5,1.3 --out build/plots/trip -j $(JOBS) || test $$? -eq 1
+	$(PYTHON) -m arnbb.plots trip doc/trip_distribution.png build/plots/trip
+	$(SIGNOFF) sim $(CONFIG) wake_plot --corner ss_cold --out build/plots/wake -j 1
+	$(PYTHON) -m arnbb.plots wake doc/wakeup.png build/plots/wake/spec/wake_plot/ss_cold
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots/model -j 1 || test $$? -eq 1
+	$(PYTHON) -m arnbb.plots envelope doc/envelope.png build/plots/model/spec/model/tt
 	for cell in $(DRAWN); do \
 	  $(SIGNOFF) extract signoff/$$cell.toml $$cell --out build/extract/$$cell --to build/extracted || exit 1; \
 	done

@@ -32,8 +32,8 @@ class Step:
         return right == 1 and wrong == 0 and abs(self.final_error) < WINDOW_V
 
 
-def read_table(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns=COLUMNS):
+    """Read the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise BadWaveform(f"{path}: no such waveform file")
@@ -41,7 +41,7 @@ def read_table(path):
     if len(lines) < 3:
         raise BadWaveform(f"{path}: fewer than two samples")
     names = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise BadWaveform(f"{path}: no column {', '.join(missing)}")
     try:
@@ -53,7 +53,7 @@ def read_table(path):
     time = rows[:, names.index("time")]
     if numpy.any(numpy.diff(time) < 0):
         raise BadWaveform(f"{path}: time runs backwards")
-    return {name: rows[:, names.index(name)] for name in COLUMNS}
+    return {name: rows[:, names.index(name)] for name in columns}
 
 
 def rising_edges(signal, threshold):

@@ -4,6 +4,7 @@ arnbb delay bench
 .param sweep=1 trip_push=0.1 trip_pull=0.1 overdrive=0.05
 .param step_push='(1-sweep)*(trip_push+overdrive)' step_pull='(1-sweep)*(trip_pull+overdrive)'
 .csparam vhalf={vdd/2}
+.csparam beyond={overdrive}
 
 * first pass ramps at 20 mV/us to find this sample's trip points
 ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
@@ -25,8 +26,8 @@ meas tran t_push when v(up)=vhalf rise=1 td=2u
 meas tran t_pull when v(dn)=vhalf rise=1 td=8u
 meas tran found_push find error at=t_push
 meas tran found_pull find error at=t_pull
-let half_push = (found_push+0.05)/2
-let half_pull = (-found_pull+0.05)/2
+let half_push = (found_push+beyond)/2
+let half_pull = (-found_pull+beyond)/2
 let sample_trip_push_mv = 1000*found_push
 let sample_trip_pull_mv = -1000*found_pull
 print sample_trip_push_mv sample_trip_pull_mv

@@ -464,3 +464,45 @@ at this corner and level, within the scatter of a 30-sample estimate. The
 hysteresis of single parts spreads from 2 to 41 mV, because the
 cross-coupled load devices that set it are small, so a part near the low
 end releases almost where it trips.
+
+Behavioural model
+-----------------
+
+The model bench (``arnbb.model``) fits ``model/arnbb.va`` at each corner
+from block runs through the corner's netlist and then runs the macro's
+delay bench on the transistors and on the model. Three failures were met
+while it was built.
+
+The model's trip point read about 2 mV below the comparator's at tt. The
+state decision had a fixed width of 0.02 on the normalised preamp node,
+which is 4 to 6 mV at the input once the preamp width is fitted to 190 to
+300 mV. The loop gain through the hysteresis feedback was then near one,
+so the state switched smoothly at the trip less half the hysteresis, and
+the pull side had no hysteresis at all. The decision width is now set at
+the input (0.2 mV) and divided by the fitted preamp width, so the loop gain
+is 5 to 25 for the 2 to 10 mV of hysteresis that the corners give, and the
+model trips within 0.5 mV of the transistors.
+
+At ss_cold the model's delay came out at twice the transistors' (91 ns
+against 47 ns). The driver run put its first comparator edge 1 µs into the
+run, and at ss_cold the ready flag rises 0.89 µs after EN, which rose at
+0.2 µs. The driver's flag therefore waited for the ready flag, and that
+wait went into the driver's lag. The edges now start 1.8 µs after EN, and
+the bench stops with an error if the ready flag rises later than 1.5 µs.
+
+The first fit of the preamp width stopped at the 1 V end of its search
+grid for the pull side at ss_cold, where the delays against overdrive
+follow the logarithm of the preamp's unsaturated swing. The grid now
+reaches 10 V, where the model's equation is the same as the unsaturated
+limit.
+
+The planted fault that moves a model figure halves the comparator's tail
+(``tests/faults/comparator_tail_halved.patch``, xmtail drawn and netlisted
+with 6 fingers of 5.8 µm instead of 12). LVS matches the patched
+schematic. Run by itself at HEAD with the delay bench (extracted core),
+push moves from 47.0 to 75.0 ns at ss_cold and 1.3 V, from 36.0 to
+58.0 ns at tt, and from 27.0 to 43.0 ns at ff_hot, and pull moves alike,
+so the push detection delay row fails at tt and ss_cold. The model bench
+characterises the comparator alone from the same netlist, so the fault
+also moves the model's preamp lag. The model bench itself was not run on
+the patched copy.

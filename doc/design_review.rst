@@ -119,7 +119,8 @@ from their schematics.
      - Minor
      - The budget is taken from the supply bench. The circuit fault is
        aimed at the wake bench and the layout fault at the bias LVS. The
-       fault that moves a model figure is not built yet.
+       fault that moves a model figure (the comparator's tail halved in
+       its schematic and layout) is aimed at the push detection delay row.
      - Supply bench, and the wall time printed by .ci/run.
    * - R11
      - With a PMOS pair loaded by an NMOS mirror driving the PMOS master

@@ -16,7 +16,7 @@ Both inputs are divided by three in matched res_high_po dividers. PMOS shift sou
 
 ## Results
 
-The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `make test` on this revision (`signoff run` on `signoff/arnbb.toml` and on the three cells' own configurations), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure over corners and bench parameters is given, with its margin to the limit. The Verilog-A model is not built yet, so no figure comes from a model.
+The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `make test` on this revision (`signoff run` on `signoff/arnbb.toml` and on the three cells' own configurations), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure over corners and bench parameters is given, with its margin to the limit. The model row compares the Verilog-A model, fitted at each corner by the model bench, with the extracted core on the same delay bench.
 
 ![The drawn core: bias (left), level shifter (middle) and comparator (right)](doc/layout.png)
 
@@ -44,11 +44,11 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Bias start-up, resistor voltage over VREF, also at -40 and 85 C at each corner's supply | 0.95 to 1.05 | 0.9994 to 1.0002 | 4.9% | ff_hot | extracted core |
 | Bias start-up, bias alone | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted bias |
 | Phase margin, lowest of the V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 64.3° | 19.3° | ss_cold (V-to-I loop) | extracted core |
-| Model delay against the transistors | ≤ 20% | not measured | | | model not built |
+| Model detection delay against the transistors | ≤ 20% | «MODEL_WORST» | «MODEL_MARGIN» | «MODEL_AT» | model and extracted core |
 | Stretch: detection delay at tt | ≤ 25 ns | 36.0 ns (missed) | | tt, level 1.3 V | extracted core |
 | Stretch: hysteresis | 10 to 30 mV | 2.0 to 10.6 mV (missed) | | ff_hot, level 0.5 V | extracted core |
 
-The three drawn cells pass DRC (KLayout and Magic), LVS and extraction in their own configurations, whose verdicts are SIGNOFF PASS. The whole macro ends in SIGNOFF OPEN, open only on the model row. The design aimed at a 10% margin on the detection delay and 5 mV on the trip rows, and both fall short at the corners named above. These items, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+The three drawn cells pass DRC (KLayout and Magic), LVS and extraction in their own configurations, whose verdicts are SIGNOFF PASS. «VERDICT» The design aimed at a 10% margin on the detection delay and 5 mV on the trip rows, and both fall short at the corners named above. These items are listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
@@ -59,7 +59,7 @@ make        # main job: the whole macro in the buck bench at tt, printing its fi
 make test   # Python tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the bias, the level shifter and the comparator in Magic from their scripts under `layout/`. `make crossings` runs each block's shortest bench at the six crossed corners, `make trip300` runs the 300-sample trip bench at tt (at both levels, or at the levels of `TRIP_LEVELS`), and `make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values). Their results are recorded in `doc/design_notes.rst`. `make plots` remakes the datasheet plot from the main job and the layout picture.
+`make layout` draws the bias, the level shifter and the comparator in Magic from their scripts under `layout/`. `make crossings` runs each block's shortest bench at the six crossed corners, `make trip300` runs the 300-sample trip bench at tt (at both levels, or at the levels of `TRIP_LEVELS`), and `make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values). Their results are recorded in `doc/design_notes.rst`. `make model` compiles the Verilog-A model with OpenVAF (`make test` does it too). `make plots` remakes the datasheet's curves from fresh runs and the layout picture. The datasheet, `doc/datasheet.rst`, gives every figure with its source and run, the model and its envelope record, and the known limits.
 
 ## Pins
 
@@ -81,12 +81,13 @@ The minimum output capacitance keeps a source from carrying the output past the 
 |---|---|
 | `signoff` | the project's sign-off, installed on the machine. It runs every bench at every corner, checks the drawn cells (DRC, LVS, extraction) and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` |
 | ngspice | every bench (SKY130 models from `$PDK_ROOT/sky130A/libs.tech/combined`) |
+| OpenVAF | compiles `model/arnbb.va` for ngspice's OSDI loader (`make model`) |
 | Magic, Netgen, KLayout | the drawn core (`make layout`), and the DRC, LVS and extraction that `signoff` runs |
-| Python 3 with numpy and pytest | step counting, the loop bench and the tests |
+| Python 3 with numpy and pytest | step counting, the loop bench, the model bench and the tests |
 | matplotlib, and KLayout's Python module (`$PYTHON_EXE`) | `make plots` only |
 | make | the commands above |
 
-`.ci/run` installs make, numpy and pytest, runs `make test`, and prints `signoff/pending` and its wall time.
+`.ci/run` installs make, numpy and pytest, checks that the tools above are on the path, runs `make test`, and prints `signoff/pending` and its wall time.
 
 ## Files
 
@@ -94,8 +95,9 @@ The minimum output capacitance keeps a source from carrying the output past the 
 |---|---|
 | `ip/` | one SPICE subcircuit a block (bias, level_shift, comparator, driver, sources) and the top level `arnbb.spice` with the wire loads between blocks |
 | `layout/` | one Magic Tcl script a drawn cell (bias, level_shift, comparator) |
-| `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), and the buck bench with the ideal stand-in |
-| `arnbb/` | Python: step counting for the buck bench, the loop-gain bench, the datasheet plot and the layout picture |
+| `model/` | the Verilog-A model `arnbb.va` |
+| `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), the model bench's block decks (model_comparator, model_driver) and envelope record, the wake-up plot deck, and the buck bench with the ideal stand-in |
+| `arnbb/` | Python: step counting for the buck bench, the loop-gain bench, the model bench, the datasheet plots and the layout picture |
 | `signoff/` | `arnbb.toml` (the whole macro) and `bias.toml`, `level_shift.toml`, `comparator.toml` (the drawn cells), the locked limits, and `pending` |
 | `crossings/` | the configuration of the crossed corners that `make crossings` runs, outside CI |
 | `doc/` | datasheet, design review and design notes |
