@@ -47,7 +47,7 @@ the gate at closure.
 After EN rises, the ready flag stays low until a replica of the shift
 current has passed 78% of its final value and both mirror gates carry two
 thirds of their final current, then a further delay of about 250 ns covers
-the comparators' own wake-up. The macro takes 0.44 to 0.81 µs from EN to
+the comparators' own wake-up. The macro takes 0.44 to 0.80 µs from EN to
 its first valid detection (wake bench, every corner, extracted core), and
 at most 0.95 µs in 30 mismatch samples at ss_cold. An error of ±60 mV at
 wake-up fires no source, also in those 30 samples. While EN is low both
@@ -112,8 +112,9 @@ Results
 Each row of the specification, with its worst figure over the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 85 C, low) and its margin. Every figure comes from
-``make test`` on this revision (``signoff run signoff/arnbb.toml`` and the
-drawn cells' own configurations).
+``make test`` (``signoff run signoff/arnbb.toml`` and the drawn cells' own
+configurations), run by ``.ci/run`` on a clean clone of revision 988c851.
+The commits after it change only the documents and the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +182,8 @@ drawn cells' own configurations).
      - extracted core
    * - Wake-up to valid detection
      - ≤ 1 µs
-     - 0.81 µs
-     - 19%
+     - 0.80 µs
+     - 20%
      - ss_cold
      - extracted core
    * - Misfires during wake-up at 0 and ±60 mV, nominal and 30 samples
@@ -235,10 +236,10 @@ drawn cells' own configurations).
      - extracted core
    * - Model detection delay against the transistors
      - ≤ 20%
-     - «MODEL_WORST»
-     - «MODEL_MARGIN»
-     - «MODEL_AT»
-     - model and extracted core
+     - 9.3%
+     - 10.7 points
+     - ss_cold, pull at 0.5 V
+     - model against extracted core
    * - Stretch: detection delay at tt
      - ≤ 25 ns
      - 36.0 ns, missed
@@ -350,9 +351,9 @@ larger error of push and pull in percent of the transistor figure.
 =========  =====================  ==================  ==================
 Corner     Transistors (ns)       Model (ns)          Largest error
 =========  =====================  ==================  ==================
-tt         «TT_T»                 «TT_M»              «TT_E»
-ss_cold    «SS_T»                 «SS_M»              «SS_E»
-ff_hot     «FF_T»                 «FF_M»              «FF_E»
+tt         34.0 to 36.0           33.0 to 35.0        5.7%, pull at 1.3 V
+ss_cold    43.0 to 47.0           39.0 to 44.0        9.3%, pull at 0.5 V
+ff_hot     26.0 to 27.0           26.0 to 28.0        3.8%, push at 0.5 V
 =========  =====================  ==================  ==================
 
 The envelope record runs on the model in the buck bench of the system
@@ -367,9 +368,9 @@ not gated.
 =========  =====================  =====================  ======================  ======================
 Corner     Rise with (ns)         Rise without (ns)      Overshoot with (mV)     Overshoot without (mV)
 =========  =====================  =====================  ======================  ======================
-tt         «TT_RW»                «TT_RO»                «TT_OW»                 «TT_OO»
-ss_cold    «SS_RW»                «SS_RO»                «SS_OW»                 «SS_OO»
-ff_hot     «FF_RW»                «FF_RO»                «FF_OW»                 «FF_OO»
+tt         400                    4010                   51                      689
+ss_cold    472                    4010                   57                      689
+ff_hot     347                    4010                   65                      689
 =========  =====================  =====================  ======================  ======================
 
 Without the enhancer the buck's LC (Q of 10) rings and the output takes

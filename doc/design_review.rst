@@ -43,7 +43,7 @@ from their schematics.
        wake-up boost. The drive bench prints the mean over the first 100 ns
        and the current at 500 ns.
      - Drive bench: 8.7 to 14.4 mA mean over the first 100 ns, 8.8 to 12.3 mA at 500 ns
-       (printed, not gated). Wake-up 0.81 us (0.95 us in 30 samples at ss_cold) at worst.
+       (printed, not gated). Wake-up 0.80 us (0.95 us in 30 samples at ss_cold) at worst.
    * - R3
      - A ready flag at half the bias current lets an error of +60 mV,
        inside the final window, fire the push source, because the window

@@ -31,7 +31,7 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Threshold set by the level shifter alone, mean ± 3σ (30 samples) | 70 to 130 mV | 84.8 to 112.3 mV | 14.8 mV | ss_cold, level 1.3 V | extracted level shifter |
 | Quiescent current, enabled | ≤ 40 µA | 38.9 µA | 1.1 µA | tt | extracted core |
 | Power-down current | ≤ 1 µA | 0.50 µA | 0.50 µA | ff_hot, 85 C | extracted core |
-| Wake-up to valid detection | ≤ 1 µs | 0.81 µs | 19% | ss_cold | extracted core |
+| Wake-up to valid detection | ≤ 1 µs | 0.80 µs | 20% | ss_cold | extracted core |
 | Misfires during wake-up (0, ±60 mV) | 0 | 0 | | every corner | extracted core |
 | Misfires during wake-up, 30 samples | 0 | 0 | | ss_cold | extracted core |
 | Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.88 to 11.02 mA | 1.38 mA | ss_cold 0.9 V, ff_hot 1.3 V | schematic sources |
@@ -44,11 +44,11 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Bias start-up, resistor voltage over VREF, also at -40 and 85 C at each corner's supply | 0.95 to 1.05 | 0.9994 to 1.0002 | 4.9% | ff_hot | extracted core |
 | Bias start-up, bias alone | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted bias |
 | Phase margin, lowest of the V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 64.3° | 19.3° | ss_cold (V-to-I loop) | extracted core |
-| Model detection delay against the transistors | ≤ 20% | «MODEL_WORST» | «MODEL_MARGIN» | «MODEL_AT» | model and extracted core |
+| Model detection delay against the transistors, larger of push and pull at 0.5 and 1.3 V | ≤ 20% | 9.3% | 10.7 points | ss_cold, pull at 0.5 V | model against extracted core |
 | Stretch: detection delay at tt | ≤ 25 ns | 36.0 ns (missed) | | tt, level 1.3 V | extracted core |
 | Stretch: hysteresis | 10 to 30 mV | 2.0 to 10.6 mV (missed) | | ff_hot, level 0.5 V | extracted core |
 
-The three drawn cells pass DRC (KLayout and Magic), LVS and extraction in their own configurations, whose verdicts are SIGNOFF PASS. «VERDICT» The design aimed at a 10% margin on the detection delay and 5 mV on the trip rows, and both fall short at the corners named above. These items are listed in `signoff/pending`, which CI prints.
+The three drawn cells pass DRC (KLayout and Magic), LVS and extraction in their own configurations, whose verdicts are SIGNOFF PASS. The whole macro ends in SIGNOFF PASS, the model row included. The design aimed at a 10% margin on the detection delay and 5 mV on the trip rows, and both fall short at the corners named above. These items are listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
