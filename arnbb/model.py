@@ -1,4 +1,4 @@
-"""Model bench: block characterisation, model fit, delay agreement and the envelope record"""
+"""Model bench"""
 
 import argparse
 import json
@@ -32,7 +32,7 @@ class ModelError(Exception):
     pass
 
 
-# read the named figures that a run printed; the last print of a name counts
+# Read the named figures that a run printed. The last print of a name counts.
 def read_values(text, names, what):
     found = {}
     for line in text.splitlines():
@@ -53,7 +53,7 @@ def read_values(text, names, what):
     return values
 
 
-# first line is the title; includes are swapped for this run's files, and parameters go last
+# Keep the title line first, swap the includes for this run's files, and set parameters last.
 def compose(deck, header, includes, params=None, cells=None):
     lines = deck.splitlines()
     if not lines:
@@ -77,7 +77,7 @@ def compose(deck, header, includes, params=None, cells=None):
     return "\n".join(body) + "\n"
 
 
-# preamp lag: time for the normalised preamp to swing from its rest to zero
+# time for the normalised preamp to swing from its rest to zero
 def preamp_delay(tau, width, rest, overdrive):
     return tau * numpy.log1p(numpy.tanh(rest / width) / numpy.tanh(overdrive / width))
 
@@ -123,7 +123,7 @@ def fit_preamp(runs):
     return width, taus, worst
 
 
-# release lag: the preamp falls from its fired level toward zero error with the threshold lowered
+# release lag, falling from the fired level toward zero error past the lowered threshold
 def release_tau(width, trip, hysteresis, overdrive, delay):
     start = math.tanh((overdrive + hysteresis) / width)
     end = math.tanh((hysteresis - trip) / width)
