@@ -5,14 +5,13 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
 from arnbb import steps
-from arnbb.loop import LoopError, assemble, check_log
+from arnbb.loop import LoopError, assemble, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -254,23 +253,15 @@ class Bench:
         return "\n".join(kept) + "\n"
 
     def run(self, name, deck, params=None, macro=None, block=False, expect=()):
-        path = self.workdir / f"{name}.sp"
         includes = {"buck.inc": BENCHES / "buck.inc"}
         if macro:
             includes["macro.inc"] = macro
         text = compose((BENCHES / deck).read_text(), self.header, includes, params, self.cells if block else None)
-        path.write_text(text)
         print(f"model bench: running {name}", flush=True)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir, capture_output=True,
-                                text=True, errors="replace")
-        log = result.stdout + result.stderr
-        (self.workdir / f"{name}.log").write_text(log)
-        if result.returncode != 0:
-            raise ModelError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
         try:
-            check_log(log, name)
+            log = run_ngspice((f"{name}.sp", text), self.workdir, name)
         except LoopError as error:
-            raise ModelError(str(error))
+            raise ModelError(str(error)) from None
         if re.search(r"failed!", log):
             raise ModelError(f"{name}: a measure failed, see {name}.log")
         return read_values(log, expect, name)
@@ -313,15 +304,15 @@ def characterise(bench, vref):
               f"{trips['pull'] * 1000:.1f} mV, hysteresis {hysteresis * 1000:.1f} mV", flush=True)
 
     # preamp lags, then release lags at 50 mV
+    hysteresis = max(sum(found[tag]["hysteresis"] for tag in found) / len(found), 0.0)
     for side, runs, direction in (("push", push_runs, "rise"), ("pull", pull_runs, "fall")):
         width, taus, worst = fit_preamp(runs)
         parameters[f"{side}_width"] = width
         parameters[f"{side}_tau_low"], parameters[f"{side}_tau_high"] = taus
-        hysteresis = sum(found[tag]["hysteresis"] for tag in found) / len(found)
-        parameters[f"{side}_hysteresis"] = max(hysteresis, 0.0)
+        parameters[f"{side}_hysteresis"] = hysteresis
         for tag in ("low", "high"):
             parameters[f"{side}_release_{tag}"] = release_tau(
-                width, found[tag]["trips"][side], parameters[f"{side}_hysteresis"], OVERDRIVES[50],
+                width, found[tag]["trips"][side], hysteresis, OVERDRIVES[50],
                 found[tag]["comparator"][f"release_{direction}_ns"] * 1e-9)
         print(f"model bench: {side} preamp width {width * 1000:.1f} mV, lags {taus[0] * 1e9:.1f} and "
               f"{taus[1] * 1e9:.1f} ns, worst fit error {worst * 100:.1f}%", flush=True)
@@ -419,7 +410,7 @@ def main(argv=None):
             print(f"overshoot_{name}_mv = {peak * 1000:.1f}")
 
         (bench.workdir / "model_fit.json").write_text(json.dumps(
-            {"corner": corner, "parameters": parameters, "blocks": {key: value for key, value in found.items()},
+            {"corner": corner, "parameters": parameters, "blocks": found,
              "delay_transistors_ns": transistor, "delay_model_ns": fitted}, indent=1, default=str))
     except ModelError as error:
         print(f"arnbb.model: error: {error}", file=sys.stderr, flush=True)
