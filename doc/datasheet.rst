@@ -113,7 +113,7 @@ Each row of the specification, with its worst figure over the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 85 C, low) and its margin. Every figure comes from
 ``make test`` (``signoff run signoff/arnbb.toml`` and the drawn cells' own
-configurations), run by ``.ci/run`` on a clean clone of revision 988c851.
+configurations), run by ``.ci/run`` on a clean clone of revision 5b23399.
 The commits after it change only the documents and the pending list.
 
 .. list-table::
