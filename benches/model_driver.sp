@@ -8,7 +8,7 @@ ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
 
 * bias, driver and sources in place, as in the top level
 xbias vdd 0 en vref sok rdy ibcu ibcd ibls ibsp ibsn bias
-xdrv vdd 0 en rdy cu cd push pull up dn driver
+xdrv vdd 0 en rdy cu cd push pull up dn rqu rqd driver
 xsrc vdd 0 en push pull ibsp ibsn iout sok sources
 viout iout_src 0 {vload}
 riout iout_src iout 1

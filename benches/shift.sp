@@ -26,7 +26,8 @@ xmb3 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmb4 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cibls ibls 0 10f
 
-xdut vdd 0 en vcmd vsns ibls cmdu snsu cmdd snsd level_shift
+* no request: every segment on its tap, whatever the setting
+xdut vdd 0 en vcmd vsns ibls vdd vdd 0 0 cmdu snsu cmdd snsd level_shift
 
 * comparator inputs: pair gates over a tail near its working point, and 30 fF of wire
 .subckt tapload tap tail vdd

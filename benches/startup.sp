@@ -14,7 +14,9 @@ rsns snss vsns 2
 csns vsns 0 4.7n
 viout iout 0 0.9
 
-xdut vdd 0 en vref vcmd vsns iout up dn arnbb
+* hysteresis setting 1, HYS0 tied to the ramping supply
+
+xdut vdd 0 en vref vcmd vsns iout up dn 0 en arnbb
 
 * load UP and DN with next-stage inputs
 xupn upb up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -5,12 +5,12 @@
 .include driver.spice
 .include sources.spice
 
-.subckt arnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN
+.subckt arnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN HYS1 HYS0
 xbias VDD VSS EN VREF sok rdy ibcu ibcd ibls ibsp ibsn bias
-xshift VDD VSS EN VCMD VSNS ibls cmdu snsu cmdd snsd level_shift
+xshift VDD VSS EN VCMD VSNS ibls HYS1 HYS0 rqu rqd cmdu snsu cmdd snsd level_shift
 xcmpu VDD VSS EN cmdu snsu ibcu cu comparator
 xcmpd VDD VSS EN snsd cmdd ibcd cd comparator
-xdrv VDD VSS EN rdy cu cd push pull UP DN driver
+xdrv VDD VSS EN rdy cu cd push pull UP DN rqu rqd driver
 xsrc VDD VSS EN push pull ibsp ibsn IOUT sok sources
 
 * wire loads
@@ -29,4 +29,6 @@ cw12 ibcd VSS 10f
 cw13 ibls VSS 10f
 cw14 ibsp VSS 20f
 cw15 ibsn VSS 20f
+cw16 rqu VSS 20f
+cw17 rqd VSS 20f
 .ends arnbb

@@ -1,6 +1,6 @@
 * driver
 
-.subckt driver VDD VSS EN RDY CU CD PUSH PULL UP DN
+.subckt driver VDD VSS EN RDY CU CD PUSH PULL UP DN RQU RQD
 
 * enable and ready
 xmea enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
@@ -37,6 +37,13 @@ xmra UP pun VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xmrb UP pun VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsa DN pdn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsb DN pdn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* request lines for the hysteresis steering
+* Copies of the flags from their own inverters, so the level shifter's wiring does not load UP and DN.
+xmha RQU pun VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xmhb RQU pun VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmia RQD pdn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+xmib RQD pdn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * dead time, push side
 * Long, starved inverters give about 5 ns. The NOR drops puidle at once when PUSH rises
