@@ -123,6 +123,62 @@ proc ringtie {net x y} {
     column $net $x $y
 }
 
+# place one unit of the bias family: pfet 8/0.5 as the middle gate of a three-gate strip
+# Strips 0 and 1 are the source and strips 2 and 3 the drain, so the left dummy is shorted on the
+# source and the right one on the drain. Each dummy gate joins its outer strip on metal1.
+# Returns the box, the source and drain via heights and the gate via.
+proc unit {name x y side args} {
+    set p [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    foreach {key value} $args { dict set p $key $value }
+    dict set p w 8
+    dict set p l 0.5
+    dict set p nf 3
+    dict set p topc [expr {$side eq "top"}]
+    dict set p botc [expr {$side eq "bottom"}]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name {*}$p
+    lassign [box values] x1 y1 x2 y2
+    set left [expr {$x1 / 200.0}]
+    set right [expr {$x2 / 200.0}]
+    set bottom [expr {$y1 / 200.0}]
+    set top [expr {$y2 / 200.0}]
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {($bottom + $top) / 2.0}]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set shift [expr {-0.18 * $sign}]
+    set lo [expr {$cy - 4 + $shift}]
+    set hi [expr {$cy + 4 + $shift}]
+    set pad [expr {$cy + $sign * 4.14}]
+    set ya [expr {$lo + 0.3}]
+    set yb [expr {$hi - 0.3}]
+    set strips {}
+    foreach k {0 1 2 3} { lappend strips [expr {$cx + ($k - 1.5) * 0.79}] }
+    lassign $strips s0 s1 s2 s3
+
+    # dummy gates to their outer strips
+    set edge [expr {$sign > 0 ? $hi - 0.2 : $lo + 0.2}]
+    set far [expr {$pad + $sign * 0.115}]
+    rect metal1 [expr {$s0 - 0.115}] $edge [expr {$s0 + 0.115}] $far
+    rect metal1 [expr {$s0 - 0.115}] [expr {$pad - 0.115}] [expr {$cx - 0.56}] [expr {$pad + 0.115}]
+    rect metal1 [expr {$s3 - 0.115}] $edge [expr {$s3 + 0.115}] $far
+    rect metal1 [expr {$cx + 0.56}] [expr {$pad - 0.115}] [expr {$s3 + 0.115}] [expr {$pad + 0.115}]
+
+    # gate pad grown away from the strip for its via
+    set vy [expr {$pad + $sign * 0.12}]
+    rect metal1 [expr {$cx - 0.23}] [expr {$pad - 0.115}] [expr {$cx + 0.23}] [expr {$pad + 0.115}]
+    rect metal1 [expr {$cx - 0.23}] $pad [expr {$cx + 0.23}] [expr {$vy + $sign * 0.24}]
+    via1 $cx $vy
+
+    # source strips joined low, drain strips high
+    via1 $s0 $ya
+    via1 $s1 $ya
+    via1 $s2 $yb
+    via1 $s3 $yb
+    rect metal2 [expr {$s0 - 0.13}] [expr {$ya - 0.16}] [expr {$s1 + 0.13}] [expr {$ya + 0.16}]
+    rect metal2 [expr {$s2 - 0.13}] [expr {$yb - 0.16}] [expr {$s3 + 0.13}] [expr {$yb + 0.16}]
+    return [list $left $right $bottom $top $cx $cy $ya $yb $vy]
+}
+
 # place a row from x at y and return the devices
 proc place {x y gap list} {
     global gateside
@@ -132,7 +188,16 @@ proc place {x y gap list} {
         set extra {}
         if {$name in {xmin xmop}} { set extra {viagt 100} }
         if {$name in {xdl xdr}} { set extra {viagb 100} }
-        set d [mos $type $name $w $l $nf $x $y $pins {*}$extra]
+        if {$type eq "punit"} {
+            set d [unit $name $x $y $side]
+            lassign $d - - - - cx - ya yb vy
+            lassign $pins neta netb netg
+            terminal $neta [expr {$cx - 0.79}] $ya
+            terminal $netb [expr {$cx + 0.79}] $yb
+            terminal $netg $cx $vy
+        } else {
+            set d [mos $type $name $w $l $nf $x $y $pins {*}$extra]
+        }
         set x [expr {[lindex $d 1] + $gap}]
         dict set row $name $d
     }
@@ -150,13 +215,51 @@ proc top_of {row} {
 foreach net {dp dm stage OUT tail VSS_top enb_top} { set bar($net) 0 }
 set gap 0.3
 
-# power-down nfet
-set nrow [place 2.5 0 $gap {
+# power-down nfet, then the bias family under the channel
+set nrow [place -10 0 $gap {
     nfet xmin 0.42 0.5 1 top {VSS enb EN}
 }]
-set nrow_top [top_of $nrow]
 lassign [dict get $nrow xmin] left right bottom top
 ringtie VSS [expr {$left + 0.35}] [expr {$top - 0.265}]
+
+# The reference unit comes first, so that the ts bar stops short of it.
+set tail_units 9
+set family xmref
+for {set k 1} {$k <= $tail_units} {incr k} { lappend family xmtail$k }
+set frow {}
+set fx [expr {$right + 2.0}]
+foreach name $family {
+    set extra [expr {$name eq "xmref" ? {viagb 100} : {}}]
+    set d [unit $name $fx 0 top {*}$extra]
+    dict set frow $name $d
+    set fx [expr {[lindex $d 1] + $gap}]
+}
+lassign [dict get $frow xmref] fleft - fbottom - rcx - fya fyb fvy
+lassign [dict get $frow xmtail1] - - - - t1cx
+lassign [dict get $frow xmtail$tail_units] - fright - - tlcx
+set ftop [top_of $frow]
+rect nwell $fleft $fbottom $fright $ftop
+
+# family bars: sources low, drains high, gates above the strips
+rect metal2 [expr {$rcx - 1.315}] [expr {$fya - 0.16}] [expr {$tlcx + 1.315}] [expr {$fya + 0.16}]
+rect metal2 [expr {$t1cx + 0.265}] [expr {$fyb - 0.16}] [expr {$tlcx + 1.315}] [expr {$fyb + 0.16}]
+rect metal2 [expr {$rcx - 0.13}] [expr {$fvy - 0.16}] [expr {$tlcx + 0.13}] [expr {$fvy + 0.16}]
+rect metal2 [expr {$rcx + 0.66}] $fyb [expr {$rcx + 0.92}] $fvy
+
+# family guard rings through the well, tied once at the reference
+rect via1 [expr {$rcx - 0.16}] [expr {$fbottom + 0.135}] [expr {$rcx + 0.16}] [expr {$fbottom + 0.395}]
+rect metal2 [expr {$rcx - 0.13}] [expr {$fbottom + 0.135}] [expr {$rcx + 0.13}] $fya
+
+set nrow [dict merge $nrow $frow]
+set nrow_top [top_of $nrow]
+
+# one column a family net, on the first three tail units
+lassign [dict get $frow xmtail1] - - - - x1
+lassign [dict get $frow xmtail2] - - - - x2
+lassign [dict get $frow xmtail3] - - - - x3
+column VDD [expr {$x1 - 0.79}] $fya
+column IB $x2 $fvy
+column ts [expr {$x3 + 0.79}] $fyb
 
 # channel tracks, top to bottom
 set nets {VDD IB ts INP INM EN enb VSS}
@@ -174,7 +277,7 @@ set prow_bottom [expr {$ybase + [llength $nets] * $pitch + 0.4}]
 set prow [place -10 $prow_bottom $gap {
     pfet xmss 0.42 0.15 1 bottom {VDD stage EN}
     pfet xmop 0.84 0.5 1 top {VDD OUT stage}
-    pfet xmgp 6.4 0.5 1 bottom {VDD stage IB}
+    punit xmgp 8 0.5 3 bottom {VDD stage IB}
     pfet xdl 10 0.5 2 bottom {{} {} VDD}
     pfet xmp1 30 0.5 6 bottom {tail dp INP}
     pfet xmm1 30 0.5 6 bottom {tail dm INM}
@@ -182,8 +285,6 @@ set prow [place -10 $prow_bottom $gap {
     pfet xmp2 30 0.5 6 bottom {tail dp INP}
     pfet xdr 10 0.5 2 bottom {{} {} VDD}
     pfet xmten 24 0.3 6 bottom {tail ts enb}
-    pfet xmtail 69.6 0.5 12 bottom {VDD ts IB}
-    pfet xmref 8 0.5 2 bottom {VDD IB IB}
     pfet xmsb 0.42 0.15 1 bottom {VDD IB EN}
     pfet xmip 0.42 0.5 1 bottom {VDD enb EN}
 }]
@@ -215,18 +316,20 @@ lassign [dict get $prow xmp1] - - - - - qcy
 set bar(tail) [expr {$qcy - 2.5 + 0.35}]
 set bar(dp) [expr {$t0 + 0.7}]
 set bar(stage) $bar(dp)
-set bar(dm) [expr {$bar(dp) + 0.8}]
-set bar(OUT) [expr {$bar(dm) + 0.8}]
-set urow_bottom [expr {$bar(OUT) + 0.7}]
+# OUT runs between the preamp nodes, because dp swings against dm and their coupling slows dm.
+set bar(OUT) [expr {$bar(dp) + 0.8}]
+set bar(dm) [expr {$bar(OUT) + 0.8}]
+set urow_bottom [expr {$bar(dm) + 0.7}]
 
-# output and stage devices above the stage pfets, loads mirrored about the quad centre
+# output device above the stage pfets, gain device and loads centred over the quad
+# The gain device sits with the loads to keep dm short.
 set urow [place [expr {$l0 - 0.05}] $urow_bottom $gap {
     nfet xmon 0.42 0.15 1 bottom {VSS_top OUT stage}
-    nfet xmgn 4 0.15 1 bottom {VSS_top stage dm}
 }]
 set loads {
+    nfet xmgn 4 0.15 1 bottom {VSS_top stage dm}
     nfet xmcm 0.42 0.15 1 top {VSS_top dm enb_top}
-    nfet xmxm 0.96 3 1 bottom {VSS_top dm dp}
+    nfet xmxm 0.97 3 1 bottom {VSS_top dm dp}
     nfet xmdm 0.42 1.4 1 bottom {VSS_top dm dm}
     nfet xmdp 0.9 3 1 bottom {VSS_top dp dp}
     nfet xmxp 0.46 1.4 1 bottom {VSS_top dp dm}
@@ -253,7 +356,7 @@ foreach link $links {
         foreach v $vias($net) { if {abs($v - $x) < 0.6} { set near $v } }
     }
     if {$near ne ""} {
-        rect metal2 $x [expr {$by - 0.13}] $near [expr {$by + 0.13}]
+        rect metal2 $x [expr {$by - 0.2}] $near [expr {$by + 0.2}]
     } else {
         via2 $x $by
         lappend vias($net) $x
@@ -278,6 +381,11 @@ foreach net [array names reach] {
     set y $bar($net)
     rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
 }
+
+# check that stage and dp, which share a height, stay apart
+set stage_end [lindex [lsort -real $reach(stage)] end]
+set dp_start [lindex [lsort -real $reach(dp)] 0]
+if {$stage_end + 0.7 > $dp_start} { puts "bar clash: stage to $stage_end, dp from $dp_start" }
 
 # check for risers of different nets that come too close
 set n [llength $links]
