@@ -1,9 +1,12 @@
 * V-to-I bias
 .subckt bias VDD VSS EN VREF SOK RDY IBCU IBCD IBLS IBSP IBSN
 
+* sa and sb are the drawn diffusion lengths, 0.29 um on a lone finger, because extraction
+* writes neither and the kit's stress model acts only through them.
+
 * invert EN
-xen1 enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xen2 enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xen1 enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xen2 enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 * set 4 uA with VREF across 150k
 * Five 30k units, the same unit as the level-shifter dividers, so the window tracks VREF.
@@ -15,24 +18,26 @@ xr5 r4 VSS VSS sky130_fd_pr__res_high_po_1p41 l=130
 
 * drive the resistor, second stage
 * Its gate pg is the master mirror gate. Every PMOS copy is the same W = 4, L = 1 unit,
-* because narrow-width effects make a single wide device carry 22% less per micron.
-xmp1 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp4 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* because narrow-width effects make a single wide device carry 22% less per micron. Each
+* unit is the middle gate of a three-gate strip, as are the level shifter's segments, because
+* the kit's stress model gives a lone finger more than twice the current of a strip finger.
+xmp1 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xmp2 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xmp3 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xmp4 vr pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
 
 * amplify the error, symmetrical OTA
 * The pair is short and wide because pfet_01v8 |Vth| grows with L. Its sources stay below
 * 1.45 V at ss and -40 C, which leaves the tail in saturation at 1.62 V.
-xtail tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xina da VREF tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xinb db vr tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xla da da VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlb db db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma pc da VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb pg db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmc pg pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xina da VREF tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 sa=0.29 sb=0.29
+xinb db vr tail tail sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 sa=0.29 sb=0.29
+xla da da VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xlb db db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xma pc da VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xmb pg db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xlc pc pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.29 sb=0.29
+xmc pg pc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0.29 sb=0.29
 
 * compensate, 128 fF for 70 degrees or more
 xcc pg vr sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -40,31 +45,32 @@ xcc pg vr sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * build the NMOS gate line
 * Six parallel stacks of three master units give 2 uA. The stacks carry 18 units of area,
 * because every copy of ng inherits this copy's error against the master.
-xcn11 cn1a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn12 cn1b pg cn1a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn13 ng pg cn1b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn21 cn2a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn22 cn2b pg cn2a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn23 ng pg cn2b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn31 cn3a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn32 cn3b pg cn3a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn33 ng pg cn3b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn41 cn4a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn42 cn4b pg cn4a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn43 ng pg cn4b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn51 cn5a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn52 cn5b pg cn5a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn53 ng pg cn5b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn61 cn6a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn62 cn6b pg cn6a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcn63 ng pg cn6b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Two 1 uA diodes of W = 1, L = 8, strong inversion at 1 uA, the unit of every ng copy
-xdn1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdn2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn11 cn1a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn12 cn1b pg cn1a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn13 ng pg cn1b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn21 cn2a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn22 cn2b pg cn2a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn23 ng pg cn2b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn31 cn3a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn32 cn3b pg cn3a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn33 ng pg cn3b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn41 cn4a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn42 cn4b pg cn4a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn43 ng pg cn4b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn51 cn5a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn52 cn5b pg cn5a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn53 ng pg cn5b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn61 cn6a pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn62 cn6b pg cn6a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xcn63 ng pg cn6b VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+* Two 1 uA diodes of W = 1, L = 8, strong inversion at 1 uA, the unit of every ng copy,
+* each the middle gate of a three-gate strip
+xdn1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+xdn2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
 
 * copy 1 uA to each comparator
-xocu IBCU ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xocd IBCD ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xocu IBCU ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+xocd IBCD ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
 
 * hand pg and ng to the sources
 * The sources copy both gates with their own units, so each reference is one stage from the
@@ -81,19 +87,19 @@ xrl IBLS pg VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 * start the loop
 * A small copy of pg on its own diode (sx) turns the injector off early. Sensing the
 * slower ng line instead let VR overshoot to 1.3 V. The pull-up stack nearly stops too.
-xsu1 su1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu2 su sx su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu3 su sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsu4 pg su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu5 sx pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu6 sx sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu1 su1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xsu2 su sx su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xsu3 su sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xsu4 pg su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xsu5 sx pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xsu6 sx sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 
 * replicate the shift current
 * Two units in parallel, 2 uA, since half a unit from a stack sat in weak inversion and its
 * mismatch alone could hold the flag low. The resistor puts VREF on vp at about 78% of that,
 * which leaves room for the corners and 3 sigma both ways.
-xrp1 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrp2 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrp1 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xrp2 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
 * eight 103 um units in series, drawn side by side
 xrr1 vp rr1 VSS sky130_fd_pr__res_high_po_0p69 l=103
 xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po_0p69 l=103
@@ -107,52 +113,57 @@ xrr8 rr7 VSS VSS sky130_fd_pr__res_high_po_0p69 l=103
 * compare the replica with VREF
 * A quarter of the master unit, 0.25 uA, because the drawn wiring on ka, kb and kt made a
 * 26 nA tail take 0.35 us to flip the flag.
-xkt kt pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xkla ka ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xklb kb ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkt kt pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=1.08
+xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=1.08
+xkla ka ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xklb kb ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
 * The first stage cannot rise above its tail, so a common-source stage restores the rails.
-xki1 kn kb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xki2 kn pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xki3 ok kn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xki4 ok kn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xki1 kn kb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xki2 kn pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xki3 ok kn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xki4 ok kn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 * combine with SOK and EN
-xg1 gb ok g1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xg2 g1 SOK g2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xg3 g2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xg4 gb ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xg5 gb SOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xg6 gb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg1 gb ok g1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg2 g1 SOK g2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg3 g2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg4 gb ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg5 gb SOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg6 gb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 * wait for the comparators to settle
-* A 1 uA copy of the bias charges 250 fF, so RDY follows about 250 ns later. The comparators
-* wake about 0.15 us after ok and SOK, with a 50 to 70 ns glitch on their outputs, which the
-* delay must cover.
-xd1 d1 gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xd2 dl pg d1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3 dl gb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcd dl VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xd4 dn dl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd5 dn dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* A 1 uA copy of the bias charges about 320 fF, so RDY follows about 0.34 us after ok. The
+* comparators' outputs glitch for about 50 ns as their tail current arrives, 0.25 to 0.31 us
+* after ok at ss_cold, which the delay must cover. The copy is two stacks of two units,
+* because a single unit's mismatch spread the delay by 10% (sigma) and let RDY rise inside
+* the glitch in some samples.
+xd1 d1 gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xd2a d2a pg d1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xd2b dl pg d2a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xd2c d2c pg d1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xd2d dl pg d2c VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xd3 dl gb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xcd dl VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xd4 dn dl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xd5 dn dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 * drive RDY, low at once when EN falls
-xy1 RDY dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy2 RDY enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xy3 y1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xy4 RDY dn y1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xy1 RDY dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xy2 RDY enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xy3 y1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 sa=0.29 sb=0.29
+xy4 RDY dn y1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 sa=0.29 sb=0.29
 
 * park every gate in power-down
-xpd1 pg EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd2 pc EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd3 da enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd4 db enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd5 ng enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd6 su enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd7 sx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd8 ka enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd9 kb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd10 kn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpd1 pg EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xpd2 pc EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xpd3 da enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd4 db enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd5 ng enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd6 su enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd7 sx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd8 ka enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd9 kb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd10 kn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 .ends bias
