@@ -62,7 +62,9 @@ vsnss snss 0 {{level}}
 rsns snss vsns 2
 csns vsns 0 4.7n
 viout iout 0 {{vload}}
-xdut vdd 0 en vref vcmd vsns iout up dn arnbb loop_vac={{loop_vac}} loop_iac={{loop_iac}}
+
+* hysteresis setting 1, HYS1 low and HYS0 high
+xdut vdd 0 en vref vcmd vsns iout up dn 0 vdd arnbb loop_vac={{loop_vac}} loop_iac={{loop_iac}}
 
 * next-stage inputs
 xupn upb up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

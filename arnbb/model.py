@@ -131,6 +131,16 @@ def release_tau(width, trip, hysteresis, overdrive, delay):
     return delay / math.log((start - end) / -end)
 
 
+# release step of one setting, per volt of VREF, from the shifter's threshold with the segments on and steered
+def segment_step(threshold_mv, release_mv, setting, vref):
+    if not all(math.isfinite(value) for value in (threshold_mv, release_mv, vref)) or setting <= 0 or vref <= 0:
+        raise ModelError("the release step needs finite thresholds, a setting above zero and a positive VREF")
+    step = (threshold_mv - release_mv) / 1000 / setting
+    if step <= 0:
+        raise ModelError(f"the steered release lies {release_mv - threshold_mv:.2f} mV above the threshold")
+    return step / vref
+
+
 # settled current against output voltage, as a quadratic about 0.9 V
 def fit_current(loads, currents):
     loads = numpy.asarray(loads, dtype=float)
@@ -264,6 +274,7 @@ class Bench:
             raise ModelError(str(error)) from None
         if re.search(r"failed!", log):
             raise ModelError(f"{name}: a measure failed, see {name}.log")
+
         return read_values(log, expect, name)
 
     def write_model(self, parameters, corner):
@@ -271,8 +282,8 @@ class Bench:
         path = self.workdir / "model.inc"
         path.write_text(f"* arnbb model at {corner}, written by arnbb.model from the block runs\n"
                         f".model arnbb_fit arnbb {card}\n"
-                        ".subckt arnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN\n"
-                        "narnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN arnbb_fit\n"
+                        ".subckt arnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN HYS1 HYS0\n"
+                        "narnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN HYS1 HYS0 arnbb_fit\n"
                         ".ends arnbb\n" + self.macro_rest)
         return path
 
@@ -281,11 +292,14 @@ def characterise(bench, vref):
     parameters = {"level_low": LEVELS[0], "level_high": LEVELS[1], "window_gain": WINDOW_GAIN}
     found = {}
 
-    # shifter thresholds and the comparator at each level
+    # shifter thresholds, steered release steps and the comparator at each level
     push_runs, pull_runs = [], []
+    steps_found = {"push": [], "pull": []}
     for tag, level in zip(("low", "high"), LEVELS):
-        shift = bench.run(f"shift_{tag}", "shift.sp", {"level": level}, block=True,
-                          expect=("threshold_push_mv", "threshold_pull_mv"))
+        shift = bench.run(f"shift_{tag}", "shift.sp", {"level": level, "hys": 3}, block=True,
+                          expect=("threshold_push_mv", "threshold_pull_mv", "release_push_mv", "release_pull_mv"))
+        for side in ("push", "pull"):
+            steps_found[side].append(segment_step(shift[f"threshold_{side}_mv"], shift[f"release_{side}_mv"], 3, vref))
         offset = (shift["threshold_push_mv"] + shift["threshold_pull_mv"]) / 6000
         names = ("trip_mv", "release_mv", "release_rise_ns", "release_fall_ns",
                  *(f"{side}{od}_ns" for side in ("rise", "fall") for od in OVERDRIVES))
@@ -302,6 +316,10 @@ def characterise(bench, vref):
         pull_runs.append((rest, [(od, comparator[f"fall{key}_ns"] * 1e-9) for key, od in OVERDRIVES.items()]))
         print(f"model bench: level {level} V: push trip {trips['push'] * 1000:.1f} mV, pull trip "
               f"{trips['pull'] * 1000:.1f} mV, hysteresis {hysteresis * 1000:.1f} mV", flush=True)
+
+    for side in ("push", "pull"):
+        parameters[f"{side}_step_gain"] = sum(steps_found[side]) / len(steps_found[side])
+        print(f"model bench: {side} release step {parameters[f'{side}_step_gain'] * vref * 1000:.2f} mV a setting", flush=True)
 
     # preamp lags, then release lags at 50 mV
     hysteresis = max(sum(found[tag]["hysteresis"] for tag in found) / len(found), 0.0)

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN);
-  inout VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN;
-  electrical VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN;
+module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
+  inout VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0;
+  electrical VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0;
   electrical ready, pre_push, pre_pull, drive_push, drive_pull, hold_push, hold_pull, kick_push, kick_pull;
 
   // window, from the shift bench and the comparator's own trip
@@ -15,8 +15,10 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN);
   parameter real push_offset_high = 0;                // V, the same at level_high
   parameter real pull_offset_low = 0;                 // V, pull trip offset at level_low
   parameter real pull_offset_high = 0;                // V, pull trip offset at level_high
-  parameter real push_hysteresis = 0.006 from [0:inf);  // V, input-referred, comparator run
-  parameter real pull_hysteresis = 0.006 from [0:inf);  // V, input-referred, comparator run
+  parameter real push_hysteresis = 0.003 from [0:inf);  // V, comparator's own, input-referred, comparator run
+  parameter real pull_hysteresis = 0.003 from [0:inf);  // V, comparator's own, input-referred, comparator run
+  parameter real push_step_gain = 0.016667 from [0:inf);  // V/V, release step per setting per volt of VREF, shift run
+  parameter real pull_step_gain = 0.016667 from [0:inf);  // V/V, the same for the pull side
 
   // preamp lag, fitted to the comparator's delay against overdrive
   parameter real push_width = 0.05 from (0:inf);      // V, input-referred overdrive that half-saturates the push preamp
@@ -61,7 +63,7 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN);
   parameter real flag_resistance = 1e3 from (0:inf);  // ohm, UP and DN output resistance
   parameter real fast_tau = 1e-9 from (0:inf);        // s, the interlock's closing lag
 
-  real vdd, enable, ready_state, level, share, error;
+  real vdd, enable, ready_state, level, share, error, setting;
   real push_trip, pull_trip, push_state, pull_state;
   real push_target, pull_target, push_tau, pull_tau;
   real push_on, pull_on, push_busy, pull_busy, push_request, pull_request;
@@ -77,6 +79,7 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN);
   analog begin
     vdd = V(VDD, VSS);
     enable = decide(V(EN, VSS) - 0.5 * vdd, logic_width);
+    setting = 2 * decide(V(HYS1, VSS) - 0.5 * vdd, logic_width) + decide(V(HYS0, VSS) - 0.5 * vdd, logic_width);
 
     // ready flag lags EN
     I(ready) <+ ddt(V(ready));
@@ -93,10 +96,13 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN);
     // comparator states, with hysteresis fed back from each decision
     // The decision is narrow against the hysteresis, so the loop gain through it is well above
     // one and the state is bistable, with its edges at the trip and the trip less the hysteresis.
+    // The steered segments follow the driven source, after the ready gating and the interlock.
     push_state = decide(V(pre_push), decision / push_width);
     pull_state = decide(V(pre_pull), decision / pull_width);
-    push_target = enable * tanh((error - push_trip + push_hysteresis * push_state) / push_width) - (1 - enable);
-    pull_target = enable * tanh((-error - pull_trip + pull_hysteresis * pull_state) / pull_width) - (1 - enable);
+    push_target = enable * tanh((error - push_trip + push_hysteresis * push_state
+        + push_step_gain * V(VREF, VSS) * setting * V(drive_push)) / push_width) - (1 - enable);
+    pull_target = enable * tanh((-error - pull_trip + pull_hysteresis * pull_state
+        + pull_step_gain * V(VREF, VSS) * setting * V(drive_pull)) / pull_width) - (1 - enable);
 
     // Each preamp lags toward its target with one time constant when firing and another when releasing.
     // Only the conductance switches, so the node current stays continuous.

@@ -157,3 +157,26 @@ def test_compose_swaps_includes_and_sets_parameters_last():
     assert lines[-2:] == [".param level=0.5", ".end"]
     with pytest.raises(model.ModelError):
         model.compose("title\n.include other.inc\n", "/h.spice", {})
+
+
+# release step of the steered segments
+def test_segment_step_known_answer():
+    # 30 mV over three settings at 0.6 V is 10 mV a setting, VREF/60
+    assert model.segment_step(100.0, 70.0, 3, 0.6) == pytest.approx(1 / 60)
+
+
+def test_segment_step_catches_factor_of_two():
+    assert model.segment_step(100.0, 40.0, 3, 0.6) == pytest.approx(2 / 60)
+    assert model.segment_step(100.0, 70.0, 3, 0.6) != pytest.approx(2 / 60)
+
+
+def test_segment_step_rejects_release_above_trip():
+    with pytest.raises(model.ModelError):
+        model.segment_step(70.0, 100.0, 3, 0.6)
+
+
+def test_segment_step_rejects_garbled_input():
+    with pytest.raises(model.ModelError):
+        model.segment_step(float("nan"), 70.0, 3, 0.6)
+    with pytest.raises(model.ModelError):
+        model.segment_step(100.0, 70.0, 0, 0.6)
