@@ -284,6 +284,9 @@ class Bench:
                         f".model arnbb_fit arnbb {card}\n"
                         ".subckt arnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN HYS1 HYS0\n"
                         "narnbb VDD VSS EN VREF VCMD VSNS IOUT UP DN HYS1 HYS0 arnbb_fit\n"
+                        "* no switch gates in the model, so the delay bench's gate probes follow the flags\n"
+                        "rpush UP push 1k\n"
+                        "rpull DN pull 1k\n"
                         ".ends arnbb\n" + self.macro_rest)
         return path
 

@@ -1,0 +1,61 @@
+Detection delay margin, attempts
+================================
+
+The aim is 45 ns on the nominal part at every corner and at command levels
+0.4, 0.5, 1.3 and 1.4 V, with the core extracted, on the delay bench that
+finds each sample's trip from two slow ramps and reads the flag edge on a
+step of 0.1 ns or finer. The binding limit is 50 ns. The slowest case is
+the push side at ss_cold and the high levels, where the rising input
+lifts the comparator's tail node and leaves the tail about 45 mV of its
+71 mV headroom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Comparator resized under realistic wire loads (tail 54 to 63 um,
+       lighter devices on dm).
+     - Kept. Earlier bench (trip found on a 20 mV/us ramp): push 47.0 ns
+       at ss_cold, level 1.3.
+   * - 2
+     - Comparator redrawn with its preamp nodes on short bars beside the
+       input quad, and its tail widened to 69.6 um.
+     - Kept. Corrected bench: push 49.0 ns at level 1.3 and 51.0 ns at
+       level 1.4 (design review R23).
+   * - 3
+     - Reference, tail and stage source drawn as one family of 8/0.5 units
+       with dummies (nine tail units, which carry 8.5 uA where the single
+       69.6 um tail carried 7.4 uA), the gain device beside the loads and
+       OUT between the preamp bars (dm 17 fF).
+     - Kept. Comparator alone at ss_cold: 36.1, 39.4 and 42.4 ns at levels
+       0.5, 1.3 and 1.4. Whole macro: see the datasheet.
+   * - 4
+     - Tail series switch removed.
+     - 0.4 ns faster, not kept (the switch is the second off device in
+       power-down).
+   * - 5
+     - Family units of 12/0.75 for more tail headroom.
+     - 1 ns faster, twice the load on IB at wake-up. Not kept.
+   * - 6
+     - Input pair at L = 0.35.
+     - No gain, and the comparator's own hysteresis vanished. Not kept.
+   * - 7
+     - Tail reference biased at the tail's own drain voltage.
+     - Mostly more current. Not kept.
+   * - 8
+     - Gain device with a lower threshold.
+     - 4 ns faster, but the comparator fired 6 to 12 mV early at ff_hot,
+       which moves the trip rows. Not kept.
+   * - 9
+     - Matched sinks taking part of the load current, for less swing on dm.
+     - 5 to 10 ns slower. Not kept.
+
+The remaining gap needs an input stage that does not stack a PMOS tail on
+the pair's 1.08 V gate-source voltage at ss_cold. Attempts 3 to 9 were run
+on the comparator's own delay bench with the comparator extracted
+(signoff/comparator.toml), the figures of attempts 1 and 2 come from the
+whole macro's delay rows of earlier revisions.
