@@ -9,9 +9,6 @@ xmei2 enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=
 * IBSP is the master gate pg and IBSN the NMOS gate line ng, both linked from the bias and parked
 * there in power-down. Every copy is the bias unit (pg: W = 4, L = 1, 1 uA; ng: W = 1, L = 8, 1 uA),
 * as separate instances, in series stacks where a fraction of the unit is wanted.
-* Each copy carries the diffusion lengths of the family's drawn unit (one gate between two
-* dummies), so the stress model moves it as it moves the bias master. The mirrors and switches
-* are not drawn yet and carry none.
 
 * push mirror, 3136 fingers of 1.8/1.5
 * 3136 rather than 3180 centres the push current between ss_cold at 0.5 V and ff_hot at 1.3 V,
@@ -37,9 +34,9 @@ xmpr2 dr2 enb dr1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1
 xmpr3 sp enb dr2 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * reference sink, three ng units for 3 uA
-xmprs1 sp IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmprs2 sp IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmprs3 sp IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+xmprs1 sp IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprs2 sp IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmprs3 sp IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer input
 xmpc dpc vcp sp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ common gate, 1/12 uA
@@ -47,12 +44,12 @@ xmpc dpc vcp sp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * IOUT level copy
 * mpv sits at the current density of mpc, so sp follows IOUT down to about 0.6 V and stays above it below that, where the mirror has headroom to spare.
 xmpv vcp vcp IOUT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice mpc
-xmpvs1 pvs1 IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmpvs2 pvs2 IBSN pvs1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmpvs3 pvs3 IBSN pvs2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmpvs4 pvs4 IBSN pvs3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmpvs5 pvs5 IBSN pvs4 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmpvs6 vcp IBSN pvs5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+xmpvs1 pvs1 IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvs2 pvs2 IBSN pvs1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvs3 pvs3 IBSN pvs2 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvs4 pvs4 IBSN pvs3 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvs5 pvs5 IBSN pvs4 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpvs6 vcp IBSN pvs5 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * push buffer, excess reference current times six onto gp
 xmpa dpc dpc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,8 +57,8 @@ xmpb pcp dpc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xmpm pcp pcp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpu gp pcp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pull-up
 * pull-down of half an ng unit, so mpc carries 1/12 uA
-xmpd1 pd1 IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmpd2 gp IBSN pd1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+xmpd1 pd1 IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd2 gp IBSN pd1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpk gp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ park
 
 * push gate monitor and wake-up boost
@@ -72,8 +69,8 @@ xmpt1 kp1 gp VDD VDD sky130_fd_pr__pfet_01v8 w=1.8 l=1.5 ad=0.522 as=0.522 pd=4.
 xmpt2 kp2 gp kp1 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=1.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmpt3 kp3 gp kp2 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=1.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmpt4 kp gp kp3 VDD sky130_fd_pr__pfet_01v8 w=1.8 l=1.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xmpts1 kps1 IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
-xmpts2 kp IBSN kps1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+xmpts1 kps1 IBSN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpts2 kp IBSN kps1 VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpti1 kpb kp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpti2 kpb kp kpx VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmpti3 kpx enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
@@ -124,33 +121,33 @@ xmnr6 dnr5 EN sn VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.
 
 * reference source, nine stacks of three master units for 3 uA
 * 27 units of area hold the copy to about 1.4% against the master.
-xmnrs11 nrs11 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs12 nrs12 IBSP nrs11 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs13 sn IBSP nrs12 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs21 nrs21 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs22 nrs22 IBSP nrs21 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs23 sn IBSP nrs22 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs31 nrs31 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs32 nrs32 IBSP nrs31 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs33 sn IBSP nrs32 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs41 nrs41 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs42 nrs42 IBSP nrs41 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs43 sn IBSP nrs42 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs51 nrs51 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs52 nrs52 IBSP nrs51 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs53 sn IBSP nrs52 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs61 nrs61 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs62 nrs62 IBSP nrs61 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs63 sn IBSP nrs62 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs71 nrs71 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs72 nrs72 IBSP nrs71 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs73 sn IBSP nrs72 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs81 nrs81 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs82 nrs82 IBSP nrs81 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs83 sn IBSP nrs82 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs91 nrs91 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs92 nrs92 IBSP nrs91 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnrs93 sn IBSP nrs92 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xmnrs11 nrs11 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs12 nrs12 IBSP nrs11 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs13 sn IBSP nrs12 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs21 nrs21 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs22 nrs22 IBSP nrs21 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs23 sn IBSP nrs22 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs31 nrs31 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs32 nrs32 IBSP nrs31 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs33 sn IBSP nrs32 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs41 nrs41 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs42 nrs42 IBSP nrs41 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs43 sn IBSP nrs42 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs51 nrs51 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs52 nrs52 IBSP nrs51 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs53 sn IBSP nrs52 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs61 nrs61 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs62 nrs62 IBSP nrs61 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs63 sn IBSP nrs62 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs71 nrs71 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs72 nrs72 IBSP nrs71 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs73 sn IBSP nrs72 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs81 nrs81 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs82 nrs82 IBSP nrs81 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs83 sn IBSP nrs82 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs91 nrs91 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs92 nrs92 IBSP nrs91 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnrs93 sn IBSP nrs92 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer input
 xmnc dnc vcn sn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ common gate, 1/12 uA
@@ -158,12 +155,12 @@ xmnc dnc vcn sn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * IOUT level copy
 * mnv clips near VDD, so sn follows IOUT only up to about 1 V. Above that the pull mirror has headroom to spare.
 xmnv vcn vcn IOUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice mnc
-xmnvs1 nvs1 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnvs2 nvs2 IBSP nvs1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnvs3 nvs3 IBSP nvs2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnvs4 nvs4 IBSP nvs3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnvs5 nvs5 IBSP nvs4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnvs6 vcn IBSP nvs5 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xmnvs1 nvs1 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnvs2 nvs2 IBSP nvs1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnvs3 nvs3 IBSP nvs2 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnvs4 nvs4 IBSP nvs3 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnvs5 nvs5 IBSP nvs4 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnvs6 vcn IBSP nvs5 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull buffer, excess reference current times six off gn
 xmna dnc dnc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -171,8 +168,8 @@ xmnb pcn dnc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xmnm pcn pcn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnd gn pcn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ pull-down
 * pull-up of half a master unit, so mnc carries 1/12 uA
-xmnu1 nu1 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnu2 gn IBSP nu1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xmnu1 nu1 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnu2 gn IBSP nu1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnk gn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park
 
 * pull gate monitor and wake-up boost
@@ -181,8 +178,8 @@ xmnt1 kn1 gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.53 l=2 ad=0.154 as=0.154 pd=1.6
 xmnt2 kn2 gn kn1 VSS sky130_fd_pr__nfet_01v8 w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xmnt3 kn3 gn kn2 VSS sky130_fd_pr__nfet_01v8 w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xmnt4 kn gn kn3 VSS sky130_fd_pr__nfet_01v8 w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
-xmnts1 kns1 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xmnts2 kn IBSP kns1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xmnts1 kns1 IBSP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnts2 kn IBSP kns1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnti1 knb kn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnti2 knb kn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xmnwg1 bng kn VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1
