@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: main test pytest signoff standin plots layout model crossings trip300 clean
+.PHONY: main test pytest signoff standin plots layout model crossings trip300 hysteresis delay3sigma shortfiring3 cmin lod clean
 
 # whole macro in the buck bench at typical
 main: model
@@ -68,6 +68,33 @@ TRIP_LEVELS ?= 0.5,1.3
 
 trip300: layout
 	$(SIGNOFF) sim $(CONFIG) trip --corner tt --samples 300 --at level=$(TRIP_LEVELS) --out build/trip300 -j $(JOBS)
+
+# total hysteresis at every setting and the detection delay, 30 samples each, outside CI
+# signoff sim exits with 1 when a row misses its limit, which these targets record rather than stop on.
+SWEEPS := sweeps/sweeps.toml
+
+hysteresis: layout model
+	$(SIGNOFF) sim $(SWEEPS) trip --out build/hysteresis -j $(JOBS) || test $$? -eq 1
+
+delay3sigma: layout model
+	$(SIGNOFF) sim $(SWEEPS) delay --out build/delay3sigma -j $(JOBS) || test $$? -eq 1
+
+# closure current and swing past zero, the inputs of the minimum output capacitance, outside CI
+cmin: layout model
+	$(SIGNOFF) sim $(SWEEPS) drive system --out build/cmin -j $(JOBS)
+
+# short firings at the largest setting and its minimum output capacitance, outside CI
+CMIN_LARGEST ?= 9.1n
+
+shortfiring3: layout
+	$(SIGNOFF) sim $(CONFIG) system --corner tt,ss_cold,ff_hot --at hys=3 --at cbuck=$(CMIN_LARGEST) \
+	  --at cmd_from=0.9 --at cmd_to=1.02,0.78 --out build/shortfiring3 -j $(JOBS)
+
+# level shifter threshold and comparator delay with and without the drawn diffusion lengths, outside CI
+LOD_RUNS ?= build/lod/runs
+
+lod:
+	$(PYTHON) -m arnbb.lod --copy build/lod/project --runs $(LOD_RUNS)
 
 # buck bench with the ideal enhancer at both current extremes
 standin:

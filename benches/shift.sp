@@ -1,7 +1,10 @@
 arnbb level shifter threshold bench
-.param level=0.9
+.param level=0.9 hys=1 droop=0 master_sa=0
 
 vdd vdd 0 {vdd}
+
+* level shifter supply, below the bias master's by droop
+vdroop vdd vddls {droop}
 ven en 0 {vdd}
 vref vref 0 {vref}
 
@@ -13,6 +16,9 @@ rsns sns_src vsns 10
 csns vsns 0 10p
 
 * bias master: VREF over 150k held by a bench op-amp into a diode of four units
+* Each unit is drawn as a three-gate strip (sa and sb 1.58 um). Extraction writes no sa or sb,
+* so the units take master_sa, 0 by default to match an extracted level shifter. Pass
+* master_sa=1.58 with a schematic run, whose segments carry their drawn diffusion lengths.
 vrs vref rtop 0
 xr1 rtop r1 0 sky130_fd_pr__res_high_po_1p41 l=130
 xr2 r1 r2 0 sky130_fd_pr__res_high_po_1p41 l=130
@@ -20,14 +26,18 @@ xr3 r2 r3 0 sky130_fd_pr__res_high_po_1p41 l=130
 xr4 r3 r4 0 sky130_fd_pr__res_high_po_1p41 l=130
 xr5 r4 0 0 sky130_fd_pr__res_high_po_1p41 l=130
 fbias ibls 0 vrs 1
-xmb1 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb2 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb3 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb4 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb1 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=0.58 ps=0.58 sa={master_sa} sb={master_sa}
+xmb2 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=0.58 ps=0.58 sa={master_sa} sb={master_sa}
+xmb3 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=0.58 ps=0.58 sa={master_sa} sb={master_sa}
+xmb4 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=0.58 ps=0.58 sa={master_sa} sb={master_sa}
 cibls ibls 0 10f
 
-* no request: every segment on its tap, whatever the setting
-xdut vdd 0 en vcmd vsns ibls vdd vdd 0 0 cmdu snsu cmdd snsd level_shift
+* hysteresis setting 0 to 3 on HYS1 and HYS0, and both requests, low for the first point
+vhys1 hys1 0 {vdd*floor(hys/2)}
+vhys0 hys0 0 {vdd*(hys-2*floor(hys/2))}
+vrqu rqu 0 0
+vrqd rqd 0 0
+xdut vddls 0 en vcmd vsns ibls hys1 hys0 rqu rqd cmdu snsu cmdd snsd level_shift
 
 * comparator inputs: pair gates over a tail near its working point, and 30 fF of wire
 .subckt tapload tap tail vdd
@@ -49,5 +59,20 @@ let error = v(vcmd)-v(vsns)
 let threshold_push_mv = 1000*(3*(v(snsu)-v(cmdu))+error)
 let threshold_pull_mv = 1000*(3*(v(cmdd)-v(snsd))-error)
 print threshold_push_mv threshold_pull_mv
+
+* raise one request at a time, because each side dumps its steered segments into a tap of the other
+let high = v(vdd)
+set high = $&high
+alter vrqu dc = $high
+op
+let error = v(vcmd)-v(vsns)
+let release_push_mv = 1000*(3*(v(snsu)-v(cmdu))+error)
+print release_push_mv
+alter vrqu dc = 0
+alter vrqd dc = $high
+op
+let error = v(vcmd)-v(vsns)
+let release_pull_mv = 1000*(3*(v(cmdd)-v(snsd))-error)
+print release_pull_mv
 .endc
 .end

@@ -19,6 +19,11 @@ proc via2 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
 # li tab off a guard ring, up to metal1
 proc tab {x1 y1 x2 y2 cx cy} {
     rect locali $x1 $y1 $x2 $y2
@@ -78,8 +83,8 @@ foreach {u net} $bot {
 # run the tracks
 set span {}
 foreach {u net} [concat $top $bot] { dict lappend span $net [ux $u] }
-dict lappend span SNSU 18.0
-dict lappend span CMDD 16.0
+dict lappend span SNSU 57.5
+dict lappend span CMDD 58.4
 dict lappend span fcd 6.35
 dict lappend span fcu 7.45
 dict lappend span fsu 8.55
@@ -126,107 +131,318 @@ via1 [expr {$ncx - 3.3}] $ncy
 hwire metal2 -14.115 [expr {$ncx - 3.3}] $ncy 0.4
 vwire metal2 -14.115 $ncy -60.0 0.4
 
-# enable line from the foot gates to the park device
+# shift segments
+# Twenty rows of six master units, push and pull rows in the order PLLP repeated, so a linear
+# gradient along the column gives both sides the same mean. Each unit is its own three-gate strip
+# with a dummy gate each side, which puts 0.29 + 1 + 0.29 = 1.58 um of diffusion on both sides of
+# the unit gate (its sa and sb). The rings of neighbouring units overlap.
+puts "level_shift: placing the shift segments"
+set ux0 24.0
+set uy0 -49.0
+set upx 5.01
+set upy 5.31
+proc urow {r} { return [expr {$::uy0 + $r * $::upy}] }
+set unit [sky130::sky130_fd_pr__pfet_01v8_defaults]
+dict set unit w 4
+dict set unit l 1
+dict set unit nf 3
+dict set unit botc 0
+# row, side, segment, with the steered segments 1 to 3 in the middle rows
+set rows {
+    0 P 4  1 L 4  2 L 5  3 P 5  4 P 6  5 L 6  6 L 3  7 P 2  8 P 1  9 L 1
+    10 L 2  11 P 3  12 P 7  13 L 7  14 L 8  15 P 8  16 P 9  17 L 9  18 L 10  19 P 10
+}
+foreach {r side seg} $rows {
+    set y [urow $r]
+    for {set k 0} {$k < 6} {incr k} {
+        set x [expr {$ux0 + $k * $upx}]
+        place sky130_fd_pr__pfet_01v8 [string tolower $side]s${seg}u$k $unit $x $y
+
+        # tie each dummy's gate and outer diffusion to the unit node beside it, so it is off and LVS drops it
+        rect metal1 [expr {$x - 2.05}] [expr {$y - 2.18}] [expr {$x - 0.53}] [expr {$y - 1.88}]
+        rect metal1 [expr {$x + 0.53}] [expr {$y - 2.18}] [expr {$x + 2.05}] [expr {$y - 1.88}]
+        rect metal1 [expr {$x - 2.05}] [expr {$y + 1.6}] [expr {$x - 1.5}] [expr {$y + 2.255}]
+        rect metal1 [expr {$x + 1.5}] [expr {$y + 1.6}] [expr {$x + 2.05}] [expr {$y + 2.255}]
+
+        # gate up to the row's gate line
+        via1 $x [expr {$y + 2.15}]
+
+        # chain to the next unit
+        if {$k < 5} {
+            rect metal1 [expr {$x + 1.82}] [expr {$y - 0.9}] [expr {$x + $upx - 1.82}] [expr {$y - 0.6}]
+        }
+    }
+
+    # first source to the ring
+    set x0 [expr {$ux0 - 2.505}]
+    rect metal1 [expr {$x0 - 0.15}] [expr {$y - 0.9}] [expr {$ux0 - 1.82}] [expr {$y - 0.6}]
+    rect viali [expr {$x0 - 0.085}] [expr {$y - 0.835}] [expr {$x0 + 0.085}] [expr {$y - 0.665}]
+    hwire metal2 20.4 [expr {$ux0 + 5 * $upx + 0.2}] [expr {$y + 2.15}] 0.4
+}
+
+# steering pairs
+# One two-finger switch a row: tap finger on the left, dump finger on the right, the segment
+# node between them. A push segment taps SNSU and dumps into CMDD, a pull segment the reverse.
+# The stubs run right on metal2 to the metal4 buses.
+puts "level_shift: placing the steering pairs"
+set xs 54.5
+set bus {SNSU 57.5 CMDD 58.4 VSS 59.3 VDD 60.2 ku0 61.1 gu0 62.0 ku1 62.9 gu1 63.8 kd0 64.7 gd0 65.6 kd1 66.5 gd1 67.4}
+proc tobus {x y net} {
+    set bx [dict get $::bus $net]
+    hwire metal2 $x [expr {$bx + 0.2}] $y 0.4
+    via2 $bx $y
+    via3 $bx $y
+    dict lappend ::busreach $net $y
+}
+set pair [sky130::sky130_fd_pr__nfet_01v8_defaults]
+dict set pair w 0.42
+dict set pair l 0.5
+dict set pair nf 2
+dict set pair botc 0
+set steer {P 1 ku0 gu0 P 2 ku1 gu1 P 3 ku1 gu1 L 1 kd0 gd0 L 2 kd1 gd1 L 3 kd1 gd1}
+foreach {r side seg} $rows {
+    set y [urow $r]
+    place sky130_fd_pr__nfet_01v8 [string tolower $side]w$seg $pair $xs $y
+    set gates {VDD VSS}
+    foreach {s n k g} $steer { if {$s eq $side && $n == $seg} { set gates [list $k $g] } }
+    set taps [expr {$side eq "P" ? {SNSU CMDD} : {CMDD SNSU}}]
+
+    # segment node from the last unit
+    rect metal1 [expr {$ux0 + 5 * $upx + 1.82}] [expr {$y - 1.65}] [expr {$xs + 0.115}] [expr {$y - 1.35}]
+    rect metal1 [expr {$xs - 0.115}] [expr {$y - 1.65}] [expr {$xs + 0.115}] [expr {$y - 0.2}]
+
+    # tap and dump drains
+    rect metal1 [expr {$xs - 0.905}] [expr {$y - 1.0}] [expr {$xs - 0.675}] [expr {$y - 0.2}]
+    via1 [expr {$xs - 0.79}] [expr {$y - 1.0}]
+    tobus [expr {$xs - 0.79}] [expr {$y - 1.0}] [lindex $taps 0]
+    rect metal1 [expr {$xs + 0.675}] [expr {$y - 2.2}] [expr {$xs + 0.905}] [expr {$y - 0.2}]
+    via1 [expr {$xs + 0.79}] [expr {$y - 2.2}]
+    tobus [expr {$xs + 0.79}] [expr {$y - 2.2}] [lindex $taps 1]
+
+    # tap and dump gates
+    rect metal1 [expr {$xs - 0.545}] [expr {$y + 0.3}] [expr {$xs - 0.245}] [expr {$y + 1.3}]
+    via1 [expr {$xs - 0.395}] [expr {$y + 1.3}]
+    tobus [expr {$xs - 0.395}] [expr {$y + 1.3}] [lindex $gates 0]
+    rect metal1 [expr {$xs + 0.245}] [expr {$y + 0.3}] [expr {$xs + 0.545}] [expr {$y + 2.1}]
+    via1 [expr {$xs + 0.395}] [expr {$y + 2.1}]
+    tobus [expr {$xs + 0.395}] [expr {$y + 2.1}] [lindex $gates 1]
+
+    # ring to VSS
+    rect viali [expr {$xs + 1.275}] [expr {$y - 0.085}] [expr {$xs + 1.445}] [expr {$y + 0.085}]
+    via1 [expr {$xs + 1.36}] $y
+    tobus [expr {$xs + 1.36}] $y VSS
+}
+
+# unit rings to the VDD bus below the array
+set yring [expr {[urow 0] - 2.655}]
+rect viali [expr {$ux0 + 5 * $upx - 0.085}] [expr {$yring - 0.085}] [expr {$ux0 + 5 * $upx + 0.085}] [expr {$yring + 0.085}]
+rect metal1 [expr {$ux0 + 5 * $upx - 0.19}] [expr {$yring - 1.14}] [expr {$ux0 + 5 * $upx + 0.19}] [expr {$yring + 0.145}]
+via1 [expr {$ux0 + 5 * $upx}] [expr {$yring - 0.95}]
+tobus [expr {$ux0 + 5 * $upx}] [expr {$yring - 0.95}] VDD
+
+# steering logic and park
+# The gates hang in one row below the segments, each NAND and inverter as a three-finger strip
+# a type. Gates reach a channel above the row and diffusions and rings a channel below, each
+# net on its own metal3 track, and the metal4 buses join the tracks of the nets they carry.
+puts "level_shift: placing the steering logic"
+# The park device comes first, beside the gate trunk, so that the master gate's track stays short
+# and runs beside no steering line.
+# name, generator, parameters, diffusion nets left to right, gate nets left to right, body
+set logic {
+  xpark pfet {w 0.42 l 0.26}     {VDD IBLS} {EN} VDD
+  xnu0 nfet {w 0.42 l 0.26 nf 3} {ku0 nu0 VSS gu0} {RQU HYS0 ku0} VSS
+  xpu0 pfet {w 0.42 l 0.26 nf 3} {VDD ku0 VDD gu0} {RQU HYS0 ku0} VDD
+  xnu1 nfet {w 0.42 l 0.26 nf 3} {ku1 nu1 VSS gu1} {RQU HYS1 ku1} VSS
+  xpu1 pfet {w 0.42 l 0.26 nf 3} {VDD ku1 VDD gu1} {RQU HYS1 ku1} VDD
+  xnd0 nfet {w 0.42 l 0.26 nf 3} {kd0 nd0 VSS gd0} {RQD HYS0 kd0} VSS
+  xpd0 pfet {w 0.42 l 0.26 nf 3} {VDD kd0 VDD gd0} {RQD HYS0 kd0} VDD
+  xnd1 nfet {w 0.42 l 0.26 nf 3} {kd1 nd1 VSS gd1} {RQD HYS1 kd1} VSS
+  xpd1 pfet {w 0.42 l 0.26 nf 3} {VDD kd1 VDD gd1} {RQD HYS1 kd1} VDD
+}
+set rowx [i 22.5]
+set rowy [i -62.0]
+set gap [i 1.2]
+set x $rowx
+set floor $rowy
+foreach {name kind params diffs gates body} $logic {
+  set generator sky130_fd_pr__${kind}_01v8
+  set p [sky130::${generator}_defaults]
+  foreach {key value} [concat {topc 1 botc 0 viagb 100} $params] { dict set p $key $value }
+  box $x $rowy $x $rowy
+  magic::gencell sky130::$generator $name {*}$p
+  select cell $name
+  lassign [box values] llx lly urx ury
+  move s [expr {$ury - $rowy}]
+  set floor [expr {min($floor, $lly - ($ury - $rowy))}]
+  set x [expr {$urx + $gap}]
+}
+select clear
+save level_shift
+writeall force
+
+# read each instance's terminals back from the written cells
+proc rects {file} {
+  set found {}
+  set layer ""
+  set handle [open $file]
+  foreach line [split [read $handle] \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { lappend found $layer [list $a $b $c $d] }
+  }
+  close $handle
+  return $found
+}
+set handle [open level_shift.mag]
+foreach line [split [read $handle] \n] {
+  if {[regexp {^use (\S+)\s+(\S+)} $line -> master inst]} { set masters($inst) $master }
+  if {[regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)} $line -> dx dy]} { set offset($inst) [list $dx $dy] }
+}
+close $handle
+
+set terminals {}
+foreach {name kind params diffs gates body} $logic {
+  lassign $offset($name) dx dy
+  set diffc {}; set polyc {}; set guard {}
+  foreach {layer r} [rects $masters($name).mag] {
+    lassign $r a b c d
+    set center [list [expr {($a + $c) / 2 + $dx}] [expr {($b + $d) / 2 + $dy}]]
+    switch -glob $layer {
+      ndiffc - pdiffc { lappend diffc $center }
+      polycont { lappend polyc $center }
+      metal1 { if {$guard eq "" || $b < [lindex $guard 2]} { set guard [list [expr {$a + $dx - 60}] [expr {$b + 23 + $dy}] $b] } }
+    }
+  }
+  foreach point [lsort -integer -index 0 $diffc] net $diffs {
+    lappend terminals $net {*}$point m1 bottom
+  }
+  foreach point [lsort -integer -index 0 $polyc] net $gates {
+    lappend terminals $net [lindex $point 0] [expr {[lindex $point 1] + 70}] gate top
+  }
+  lappend terminals $body [lindex $guard 0] [lindex $guard 1] guard bottom
+}
+
+# add the bus drops and the feeds from the left
+foreach net {ku0 ku1 kd0 kd1} { lappend reach(top,$net) [i [dict get $bus $net]] }
+foreach net {ku0 ku1 kd0 kd1 gu0 gu1 gd0 gd1 VDD VSS} { lappend reach(bottom,$net) [i [dict get $bus $net]] }
+set xen 19.5
+set xibls 20.6
+lappend reach(top,EN) [i $xen]
+lappend reach(bottom,IBLS) [i $xibls]
+
+# give each net a track in each channel it needs
+set top_base [expr {$rowy + 400}]
+set bottom_base [expr {$floor - 400}]
+set step 200
+foreach {net x y layer side} $terminals { lappend reach($side,$net) $x }
+foreach key [array names reach] {
+  set xs [lsort -integer $reach($key)]
+  set rspan($key) [list [expr {[lindex $xs 0] - 240}] [expr {max([lindex $xs end], [lindex $xs 0] + 160) + 240}]]
+  lappend by_length [list $key [expr {[lindex $rspan($key) 1] - [lindex $rspan($key) 0]}]]
+}
+foreach item [lsort -integer -index 1 $by_length] {
+  set key [lindex $item 0]
+  set side [lindex [split $key ,] 0]
+  lassign $rspan($key) left right
+  for {set index 0} {1} {incr index} {
+    set free 1
+    foreach {a b} [lindex [array get busy $side,$index] 1] { if {$left < $b && $right > $a} { set free 0 } }
+    if {$free} break
+  }
+  lappend busy($side,$index) $left $right
+  set track($key) [expr {$side eq "top" ? $top_base + $index * $step : $bottom_base - $index * $step}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+  box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+  paint $layer
+}
+
+# draw the stubs
+foreach {net x y layer side} $terminals {
+  set x [expr {$x / 200.0}]
+  set y [expr {$y / 200.0}]
+  set ty [expr {$track($side,$net) / 200.0}]
+  if {$layer eq "guard"} { rect metal1 [expr {$x - 0.13}] [expr {$y - 0.115}] [expr {$x + 0.35}] [expr {$y + 0.115}] }
+  if {$layer eq "gate"} { rect metal1 [expr {$x - 0.16}] [expr {$y - 0.35}] [expr {$x + 0.16}] $y }
+  via1 $x $y
+  vwire metal2 $x $y $ty 0.3
+  via2 $x $ty
+}
+
+# draw the tracks, and label the row's own ports on them
+set rowports {RQU RQD HYS0 HYS1 EN}
+foreach key [array names track] {
+  set xs [lsort -integer $reach($key)]
+  set ty $track($key)
+  set right [expr {max([lindex $xs end] + 40, [lindex $xs 0] + 200)}]
+  paint_box metal3 [expr {[lindex $xs 0] - 50}] [expr {$ty - 50}] [expr {$right + 10}] [expr {$ty + 50}]
+  set net [lindex [split $key ,] 1]
+  if {$net in $rowports && ![info exists labelled($net)]} {
+    set labelled($net) 1
+    box [expr {[lindex $xs 0] - 40}] [expr {$ty - 40}] [expr {[lindex $xs 0] + 40}] [expr {$ty + 40}]
+    label $net FreeSans 0 0 0 0 c metal3
+    port make
+  }
+}
+
+# drop the buses onto their tracks
+foreach key [array names track] {
+  set net [lindex [split $key ,] 1]
+  if {[dict exists $bus $net]} {
+    set y [expr {$track($key) / 200.0}]
+    via3 [dict get $bus $net] $y
+    dict lappend busreach $net $y
+  }
+}
+
+# enable from the foot gates up to its track
 set yen [expr {$ncy + 2.62}]
-hwire metal1 [expr {$ncx - 2.07}] 22.2 $yen 0.23
-via1 22.0 $yen
-via2 22.0 $yen
-vwire metal3 22.0 $yen 96.6 0.4
+hwire metal1 [expr {$ncx - 2.07}] [expr {$xen + 0.2}] $yen 0.23
+via1 $xen $yen
+via2 $xen $yen
+via3 $xen $yen
+set yent [expr {$track(top,EN) / 200.0}]
+vwire metal4 $xen $yen $yent 0.4
+via3 $xen $yent
 
-# shift sources
-# One strip of fifteen gates a row, with a dummy at each end. Nodes 1, 4, 7, 10, 13 and 16
-# end the five stacks of three; push and pull swap between the rows about the strip centre.
-puts "level_shift: placing the shift sources"
-set pft [sky130::sky130_fd_pr__pfet_01v8_defaults]
-dict set pft w 4
-dict set pft l 1
-dict set pft nf 17
-dict set pft m 2
-dict set pft poverlap 1
-set pcy 86.0
-place sky130_fd_pr__pfet_01v8 pshift $pft 0 $pcy
-proc nx {n} { return [expr {($n - 8.5) * 1.29}] }
-set rowa {0 P 1 P 4 V 7 L 10 V 13 P 16 V 17 V}
-set rowb {0 L 1 L 4 V 7 P 10 V 13 L 16 V 17 V}
-set busa [dict create V [expr {$pcy - 1.0}] P [expr {$pcy - 2.3}] L [expr {$pcy - 3.6}]]
-set busb [dict create V [expr {$pcy + 1.0}] P [expr {$pcy + 2.3}] L [expr {$pcy + 3.6}]]
-foreach {n net} $rowa {
-    rect metal1 [expr {[nx $n] - 0.16}] [expr {[dict get $busa $net] - 0.25}] [expr {[nx $n] + 0.16}] [expr {[dict get $busa $net] + 0.25}]
-    rect via1 [expr {[nx $n] - 0.13}] [expr {[dict get $busa $net] - 0.13}] [expr {[nx $n] + 0.13}] [expr {[dict get $busa $net] + 0.13}]
-}
-foreach {n net} $rowb {
-    rect metal1 [expr {[nx $n] - 0.16}] [expr {[dict get $busb $net] - 0.25}] [expr {[nx $n] + 0.16}] [expr {[dict get $busb $net] + 0.25}]
-    rect via1 [expr {[nx $n] - 0.13}] [expr {[dict get $busb $net] - 0.13}] [expr {[nx $n] + 0.13}] [expr {[dict get $busb $net] + 0.13}]
-}
-foreach {net x} {L 16.0 P 18.0 V 20.0} {
-    foreach bus [list $busa $busb] {
-        hwire metal2 [expr {[nx 0] - 0.3}] [expr {$x + 0.2}] [dict get $bus $net] 0.5
-        via2 $x [dict get $bus $net]
-    }
-}
-vwire metal3 16.0 [dict get $busb L] [dict get $ytop CMDD] 0.4
-via2 16.0 [dict get $ytop CMDD]
-vwire metal3 18.0 [dict get $busb P] [dict get $ytop SNSU] 0.4
-via2 18.0 [dict get $ytop SNSU]
+# master gate trunk from the park drain up through the rows
+set yibls [expr {$track(bottom,IBLS) / 200.0}]
+via2 $xibls $yibls
+vwire metal2 $xibls $yibls [expr {[urow 19] + 2.35}] 0.4
 
-# tie the n-well ring to the supply buses
-foreach net {V} {
-    foreach bus [list $busa $busb] {
-        set y [dict get $bus $net]
-        tab 11.45 [expr {$y - 0.2}] 12.3 [expr {$y + 0.2}] 12.1 $y
-        via1 12.1 $y
-    }
+# VSS from the feet, and the taps up to their tracks
+hwire metal2 [expr {$ncx - 3.3}] [expr {[dict get $bus VSS] + 0.2}] $ncy 0.4
+via2 [dict get $bus VSS] $ncy
+via3 [dict get $bus VSS] $ncy
+dict lappend busreach VSS $ncy
+foreach net {SNSU CMDD} {
+    set y [dict get $ytop $net]
+    via3 [dict get $bus $net] $y
+    dict lappend busreach $net $y
 }
 
-# gate bar, dummies to VDD
-rect metal1 -9.51 [expr {$pcy + 4.525}] 9.51 [expr {$pcy + 4.755}]
-foreach c {0 16} {
-    set x [expr {($c - 8) * 1.29}]
-    rect metal1 [expr {$x - 0.23}] [expr {$pcy + 4.525}] [expr {$x + 0.23}] [expr {$pcy + 5.9}]
-    tab [expr {$x - 0.2}] [expr {$pcy + 5.1}] [expr {$x + 0.2}] [expr {$pcy + 5.9}] $x [expr {$pcy + 5.65}]
+# draw the buses
+foreach {net x} $bus {
+    set ys [lsort -real [dict get $busreach $net]]
+    vwire metal4 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.4
 }
-rect metal1 -0.2 [expr {$pcy + 4.525}] 0.2 [expr {$pcy + 5.05}]
-rect via1 -0.13 [expr {$pcy + 4.6}] 0.13 [expr {$pcy + 4.86}]
-vwire metal2 0 [expr {$pcy + 4.55}] 94.79 0.4
-
-# power-down park
-set pk [sky130::sky130_fd_pr__pfet_01v8_defaults]
-dict set pk botc 0
-place sky130_fd_pr__pfet_01v8 ppark $pk 13.0 95.0
-rect locali 12.2 94.7 12.8 94.94
-rect metal1 13.06 94.56 13.41 95.03
-rect via1 13.105 94.66 13.365 94.92
-hwire metal2 -8.0 13.41 94.79 0.5
-tab 13.7 94.9 14.5 95.2 14.3 95.05
-via1 14.3 95.05
-hwire metal2 14.1 20.2 95.05 0.4
-via2 20.0 95.05
-vwire metal3 20.0 [dict get $busa V] 95.05 0.4
-rect metal1 12.84 95.235 13.16 95.9
-rect via1 12.87 95.5 13.13 95.76
-vwire metal2 13.0 95.5 96.75 0.32
-hwire metal2 12.84 22.2 96.6 0.3
-via2 22.0 96.6
 
 # ports
 puts "level_shift: labelling ports"
 set ports [list \
-    VDD metal3 20.0 92.0 \
+    VDD metal4 [dict get $bus VDD] [expr {[urow 10]}] \
     VSS metal2 -14.115 -80.0 \
-    EN metal3 22.0 0.0 \
     VCMD metal3 -15.5 [dict get $ytop VCMD] \
     VSNS metal3 -15.5 [dict get $ytop VSNS] \
-    IBLS metal2 -7.5 94.79 \
+    IBLS metal2 $xibls [urow 10] \
     CMDU metal3 [ux 6] [dict get $ytop CMDU] \
     SNSU metal3 [ux 7] [dict get $ytop SNSU] \
     CMDD metal3 [ux 5] [dict get $ytop CMDD] \
     SNSD metal3 [ux 8] [dict get $ytop SNSD]]
-set index 1
 foreach {name layer x y} $ports {
     box [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
-    incr index
+    label $name FreeSans 0 0 0 0 c $layer
+    port make
 }
 
 select top cell

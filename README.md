@@ -1,18 +1,19 @@
 # arnbb
 
-arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a cellular transmitter. It is the bang-bang transient enhancer that sits beside the buck converter. A continuous-time window comparator watches the error between the envelope command VCMD and the modulator output VSNS. When the error leaves a window of about ±100 mV, a 10 mA push or pull source is switched onto the output node IOUT until the error is back inside the window, so the output follows fast envelope steps while the buck loop keeps its steady-state accuracy. The macro draws about 39 µA when enabled and powers down between transmit slots.
+arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a cellular transmitter. It is the bang-bang transient enhancer that sits beside the buck converter. A continuous-time window comparator watches the error between the envelope command VCMD and the modulator output VSNS. When the error leaves a window of about ±100 mV, a 10 mA push or pull source is switched onto the output node IOUT until the error is back inside the window, less a hysteresis that you set on two pins, so the output follows fast envelope steps while the buck loop keeps its steady-state accuracy. The macro draws about 39 µA when enabled and powers down between transmit slots.
 
 ```
  VCMD ─┬─[÷3]──────────────┐                                    ┌─[push mirror 1:3136]─┐
        ├─[÷3, +33 mV]──────┼──► comparator up ──┐               │                      ├──► IOUT
  VSNS ─┼─[÷3, +33 mV]──────┤                    ├─► driver ─────┤                      │
        └─[÷3]──────────────┴──► comparator dn ──┘  (BBM)        └─[pull mirror 1:3280]─┘
-                                                     │  UP, DN
+             ▲ steered segments, 10 mV each     │  UP, DN
+ HYS1, HYS0 ─┴──────────── requests from the driver (after EN and ready)
  VREF ──► bias: op-amp forces VREF across 150 kΩ res_high_po, start-up, ready ──► every current
  EN ────► bias, divider feet, comparators, driver, sources
 ```
 
-Both inputs are divided by three in matched res_high_po dividers. PMOS shift sources, copies of the bias master device, raise the pull comparator's command tap and the push comparator's sense tap by about 33 mV, so each comparator trips when the error leaves the window. The window is VREF times a resistor ratio, and the source current is VREF over a resistor times a mirror ratio. Each comparator is a PMOS-input preamp with a cross-coupled NMOS load for hysteresis (after J. Choi et al., "A Polar Transmitter With CMOS Programmable Hysteretic-Controlled Hybrid Switching Supply Modulator for Multistandard Applications", Section IV-D), followed by a gain stage. A break-before-make driver closes the drain switch of the push or pull mirror. The ready flag holds the driver off after EN rises until a replica of the shift current is near its final value and both large mirror gates have settled.
+Both inputs are divided by three in matched res_high_po dividers. PMOS shift sources, copies of the bias master device, raise the pull comparator's command tap and the push comparator's sense tap by about 33 mV, so each comparator trips when the error leaves the window. Each shift source is ten equal segments of a sixth of the bias unit, 10 mV at the input each. While a source is on, one segment of its side (HYS0) or two (HYS1) are steered off the tap, so the release point falls by 10, 20 or 30 mV while the growing-error trip, set with every segment on its tap, does not move. The steering follows the driver's request after the EN and ready gating, so a comparator's wake-up glitch cannot latch it. The window and the hysteresis steps are VREF times a resistor ratio, and the source current is VREF over a resistor times a mirror ratio. Each comparator is a PMOS-input preamp with a cross-coupled NMOS load as positive feedback (after J. Choi et al., "A Polar Transmitter With CMOS Programmable Hysteretic-Controlled Hybrid Switching Supply Modulator for Multistandard Applications", Section IV-D), followed by a gain stage. A break-before-make driver closes the drain switch of the push or pull mirror. The ready flag holds the driver off after EN rises until a replica of the shift current is near its final value and both large mirror gates have settled.
 
 ## Results
 
@@ -59,7 +60,7 @@ make        # main job: the whole macro in the buck bench at tt, printing its fi
 make test   # Python tests, the drawn core, then signoff run on every configuration in signoff/
 ```
 
-`make layout` draws the bias, the level shifter and the comparator in Magic from their scripts under `layout/`. `make crossings` runs each block's shortest bench at the six crossed corners, `make trip300` runs the 300-sample trip bench at tt (at both levels, or at the levels of `TRIP_LEVELS`), and `make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values). Their results are recorded in `doc/design_notes.rst`. `make model` compiles the Verilog-A model with OpenVAF (`make test` does it too). `make plots` remakes the datasheet's curves from fresh runs and the layout picture. The datasheet, `doc/datasheet.rst`, gives every figure with its source and run, the model and its envelope record, and the known limits.
+`make layout` draws the bias, the level shifter and the comparator in Magic from their scripts under `layout/`. `make crossings` runs each block's shortest bench at the six crossed corners, `make trip300` runs the 300-sample trip bench at tt (at both levels, or at the levels of `TRIP_LEVELS`), `make standin` runs the buck bench once with an ideal enhancer (the check that chose the bench values), `make hysteresis` runs 30 samples of the trip bench at every hysteresis setting at ss_cold and ff_hot, `make delay3sigma` runs 30 samples of the delay bench at ss_cold and levels 1.3 and 1.4 V, `make shortfiring3` runs the short firings of the buck bench at setting 3 and its minimum output capacitance, and `make lod` runs the level shifter's and the comparator's own benches on their schematics with and without the drawn diffusion lengths. Their results are recorded in `doc/design_notes.rst`. `make model` compiles the Verilog-A model with OpenVAF (`make test` does it too). `make plots` remakes the datasheet's curves from fresh runs and the layout picture. The datasheet, `doc/datasheet.rst`, gives every figure with its source and run, the model and its envelope record, and the known limits.
 
 ## Pins
 
@@ -72,6 +73,7 @@ make test   # Python tests, the drawn core, then signoff run on every configurat
 | VSNS | input | modulator output, sensed, loaded by two 90 kΩ dividers (the same) |
 | IOUT | inout | push and pull current, 0.5 to 1.3 V. It must join VSNS at the output capacitor, which must be at least 7.2 nF |
 | UP, DN | output | push or pull source on, CMOS levels |
+| HYS1, HYS0 | input | hysteresis setting, static CMOS levels: 0, 10, 20 or 30 mV added to the comparators' own (HYS1 the larger step). Setting 1 (HYS0 high) is the default |
 
 The minimum output capacitance keeps a source from carrying the output past the opposite trip after it releases. It is the charge delivered after the release point over the narrowest window: 15.9 mA (the push current over the first 100 ns after closure at ff_hot, mean plus 3σ of 30 samples) times 64 ns (the longest effective release delay, from the swing past zero in the buck bench) over 142 mV (push release point plus pull trip point of a 3σ part), which gives 7.2 nF. The 64 ns and 142 mV were taken from the first macro and were not derived again for this revision. The buck bench holds two clean steps at every corner below that bound: at 6.8 nF for a step just past the window and back, and at 5.6 nF and 4.7 nF for the full step.
 
@@ -97,8 +99,10 @@ The minimum output capacitance keeps a source from carrying the output past the 
 | `layout/` | one Magic Tcl script a drawn cell (bias, level_shift, comparator) |
 | `model/` | the Verilog-A model `arnbb.va` |
 | `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), the model bench's block decks (model_comparator, model_driver) and envelope record, the wake-up plot deck, and the buck bench with the ideal stand-in |
-| `arnbb/` | Python: step counting for the buck bench, the loop-gain bench, the model bench, the datasheet plots and the layout picture |
-| `signoff/` | `arnbb.toml` (the whole macro) and `bias.toml`, `level_shift.toml`, `comparator.toml` (the drawn cells), the locked limits, and `pending` |
+| `arnbb/` | Python: step counting for the buck bench, the loop-gain bench, the model bench, the diffusion-length runs (`make lod`), the datasheet plots and the layout picture |
+| `signoff/` | `arnbb.toml` (the whole macro) and `bias.toml`, `level_shift.toml`, `comparator.toml` (the drawn cells), the locked limits (also those of the driver, the sources and the top cell, which are not drawn yet), and `pending` |
 | `crossings/` | the configuration of the crossed corners that `make crossings` runs, outside CI |
+| `sweeps/` | the configuration of the mismatch sweeps that `make hysteresis` and `make delay3sigma` run, outside CI |
+| `runs/` | the record of the attempts at the detection delay margin |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | pytest tests and their inputs, and the planted faults under `tests/faults/` |
