@@ -97,9 +97,11 @@ xsu6 sx sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 * replicate the shift current
 * Two units in parallel, 2 uA, since half a unit from a stack sat in weak inversion and its
 * mismatch alone could hold the flag low. The resistor puts VREF on vp at about 78% of that,
-* which leaves room for the corners and 3 sigma both ways.
-xrp1 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xrp2 vp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+* which leaves room for the corners and 3 sigma both ways. The switch opens while RDY is
+* high. It is placed between the units and vp, so their sources stay on VDD like the master's.
+xrp1 rp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xrp2 rp pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xrs vp RDY rp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 * eight 103 um units in series, drawn side by side
 xrr1 vp rr1 VSS sky130_fd_pr__res_high_po_0p69 l=103
 xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po_0p69 l=103
@@ -111,9 +113,11 @@ xrr7 rr6 rr7 VSS sky130_fd_pr__res_high_po_0p69 l=103
 xrr8 rr7 VSS VSS sky130_fd_pr__res_high_po_0p69 l=103
 
 * compare the replica with VREF
-* A quarter of the master unit, 0.25 uA, because the drawn wiring on ka, kb and kt made a
-* 26 nA tail take 0.35 us to flip the flag.
-xkt kt pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+* The tail is a lone W = 1 finger, so the stress model gives it about 0.84 uA at tt rather
+* than the 0.25 uA of a quarter unit. A 26 nA tail took 0.35 us to flip the flag through the
+* drawn wiring on ka, kb and kt. The tail opens while RDY is high.
+xkt ks pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xks kt RDY ks VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=1.08
 xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=1.08
 xkla ka ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
@@ -124,11 +128,15 @@ xki2 kn pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 xki3 ok kn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 xki4 ok kn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
-* combine with SOK and EN
+* combine ok or RDY with SOK and EN
+* RDY holds the gate once the flag has risen, because the replica and the comparator are
+* then off and ok falls. Only SOK or EN falling releases it.
 xg1 gb ok g1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg7 gb RDY g1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg2 g1 SOK g2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg3 g2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
-xg4 gb ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg8 g4 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg4 gb ok g4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg5 gb SOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg6 gb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 

@@ -81,9 +81,11 @@ set rows {
     xcn61 punit {w 4 l 1}                 {cn6a pg VDD VDD}
     xcn62 punit {w 4 l 1}                 {cn6b pg cn6a VDD}
     xcn63 punit {w 4 l 1}                 {ng pg cn6b VDD}
-    xrp1 punit {w 4 l 1}                  {vp pg VDD VDD}
-    xrp2 punit {w 4 l 1}                  {vp pg VDD VDD}
-    xkt  pfet {w 1 l 1}                   {kt pg VDD VDD}
+    xrp1 punit {w 4 l 1}                  {rp pg VDD VDD}
+    xrp2 punit {w 4 l 1}                  {rp pg VDD VDD}
+    xrs  pfet {w 0.84 l 0.15}             {vp RDY rp VDD}
+    xkt  pfet {w 1 l 1}                   {ks pg VDD VDD}
+    xks  pfet {w 0.84 l 0.15}             {kt RDY ks VDD}
     xka  pfet {w 5 l 0.5 nf 2}            {ka vp kt kt}
     xkb  pfet {w 5 l 0.5 nf 2}            {kb VREF kt kt}
     xkla nfet {w 1 l 2}                   {ka ka VSS VSS}
@@ -98,9 +100,11 @@ set rows {
     xki3 nfet {w 0.42 l 0.15}             {ok kn VSS VSS}
     xki4 pfet {w 0.84 l 0.15}             {ok kn VDD VDD}
     xg1  nfet {w 0.84 l 0.15}             {gb ok g1 VSS}
+    xg7  nfet {w 0.84 l 0.15}             {gb RDY g1 VSS}
     xg2  nfet {w 0.84 l 0.15}             {g1 SOK g2 VSS}
     xg3  nfet {w 0.84 l 0.15}             {g2 EN VSS VSS}
-    xg4  pfet {w 0.84 l 0.15}             {gb ok VDD VDD}
+    xg8  pfet {w 0.84 l 0.15}             {g4 RDY VDD VDD}
+    xg4  pfet {w 0.84 l 0.15}             {gb ok g4 VDD}
     xg5  pfet {w 0.84 l 0.15}             {gb SOK VDD VDD}
     xg6  pfet {w 0.84 l 0.15}             {gb EN VDD VDD}
     xd1  pfet {w 0.84 l 0.15}             {d1 gb VDD VDD}
