@@ -131,6 +131,13 @@ def release_tau(width, trip, hysteresis, overdrive, delay):
     return delay / math.log((start - end) / -end)
 
 
+# extra lag of a moving tap over the plain tap of the comparator runs, as a time constant
+def tap_lag(tap_ns, plain_ns, floor=0.1e-9):
+    if not all(math.isfinite(value) and value > 0 for value in (tap_ns, plain_ns)):
+        raise ModelError("the tap lag needs positive finite 63% times")
+    return max((tap_ns - plain_ns) * 1e-9, floor)
+
+
 # release step of one setting, per volt of VREF, from the shifter's threshold with the segments on and steered
 def segment_step(threshold_mv, release_mv, setting, vref):
     if not all(math.isfinite(value) for value in (threshold_mv, release_mv, vref)) or setting <= 0 or vref <= 0:
@@ -319,6 +326,17 @@ def characterise(bench, vref):
         pull_runs.append((rest, [(od, comparator[f"fall{key}_ns"] * 1e-9) for key, od in OVERDRIVES.items()]))
         print(f"model bench: level {level} V: push trip {trips['push'] * 1000:.1f} mV, pull trip "
               f"{trips['pull'] * 1000:.1f} mV, hysteresis {hysteresis * 1000:.1f} mV", flush=True)
+
+    # moving taps against the plain tap, averaged over both levels
+    lags = {"push": [], "pull": []}
+    for tag, level in zip(("low", "high"), LEVELS):
+        taps = bench.run(f"taps_{tag}", "model_taps.sp", {"level": level}, block=True,
+                         expect=("tap_push_ns", "tap_pull_ns", "tap_plain_ns"))
+        for side in ("push", "pull"):
+            lags[side].append(tap_lag(taps[f"tap_{side}_ns"], taps["tap_plain_ns"]))
+    for side in ("push", "pull"):
+        parameters[f"{side}_tap_tau"] = sum(lags[side]) / len(lags[side])
+        print(f"model bench: {side} tap lag {parameters[f'{side}_tap_tau'] * 1e9:.2f} ns beyond the plain tap", flush=True)
 
     for side in ("push", "pull"):
         parameters[f"{side}_step_gain"] = sum(steps_found[side]) / len(steps_found[side])

@@ -6,6 +6,7 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
   inout VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0;
   electrical VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0;
   electrical ready, pre_push, pre_pull, drive_push, drive_pull, hold_push, hold_pull, kick_push, kick_pull;
+  electrical tap_push, tap_pull;
 
   // window, from the shift bench and the comparator's own trip
   parameter real window_gain = 0.16667 from (0:inf);  // V/V, trip per volt of VREF, set by the divider and shift ratios
@@ -19,6 +20,10 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
   parameter real pull_hysteresis = 0.003 from [0:inf);  // V, comparator's own, input-referred, comparator run
   parameter real push_step_gain = 0.016667 from [0:inf);  // V/V, release step per setting per volt of VREF, shift run
   parameter real pull_step_gain = 0.016667 from [0:inf);  // V/V, the same for the pull side
+
+  // lag of each moving tap beyond the plain 20 kOhm tap of the comparator runs, tap run
+  parameter real push_tap_tau = 1e-9 from (0:inf);   // s, push comparator's command tap (CMDU)
+  parameter real pull_tap_tau = 1e-9 from (0:inf);   // s, pull comparator's command tap (CMDD), with the shift segments
 
   // preamp lag, fitted to the comparator's delay against overdrive
   parameter real push_width = 0.05 from (0:inf);      // V, input-referred overdrive that half-saturates the push preamp
@@ -90,6 +95,12 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
     level = V(VSNS, VSS);
     share = (level - level_low) / (level_high - level_low);
     error = V(VCMD, VSNS);
+
+    // each side sees the error through the extra lag of its moving tap
+    I(tap_push) <+ ddt(V(tap_push));
+    I(tap_push) <+ (V(tap_push) - error) / push_tap_tau;
+    I(tap_pull) <+ ddt(V(tap_pull));
+    I(tap_pull) <+ (V(tap_pull) - error) / pull_tap_tau;
     push_trip = window_gain * V(VREF, VSS) + push_offset_low + share * (push_offset_high - push_offset_low);
     pull_trip = window_gain * V(VREF, VSS) + pull_offset_low + share * (pull_offset_high - pull_offset_low);
 
@@ -99,9 +110,9 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
     // The steered segments follow the driven source, after the ready gating and the interlock.
     push_state = decide(V(pre_push), decision / push_width);
     pull_state = decide(V(pre_pull), decision / pull_width);
-    push_target = enable * tanh((error - push_trip + push_hysteresis * push_state
+    push_target = enable * tanh((V(tap_push) - push_trip + push_hysteresis * push_state
         + push_step_gain * V(VREF, VSS) * setting * V(drive_push)) / push_width) - (1 - enable);
-    pull_target = enable * tanh((-error - pull_trip + pull_hysteresis * pull_state
+    pull_target = enable * tanh((-V(tap_pull) - pull_trip + pull_hysteresis * pull_state
         + pull_step_gain * V(VREF, VSS) * setting * V(drive_pull)) / pull_width) - (1 - enable);
 
     // Each preamp lags toward its target with one time constant when firing and another when releasing.

@@ -180,3 +180,21 @@ def test_segment_step_rejects_garbled_input():
         model.segment_step(float("nan"), 70.0, 3, 0.6)
     with pytest.raises(model.ModelError):
         model.segment_step(100.0, 70.0, 0, 0.6)
+
+
+# extra lag of a moving tap
+def test_tap_lag_known_answer():
+    assert model.tap_lag(7.3, 2.0) == pytest.approx(5.3e-9)
+
+
+def test_tap_lag_keeps_the_order_of_its_inputs():
+    # a tap faster than the plain one gets the floor, not a negative lag
+    assert model.tap_lag(2.0, 7.3) == pytest.approx(0.1e-9)
+    assert model.tap_lag(7.3, 2.0) > model.tap_lag(3.0, 2.0)
+
+
+def test_tap_lag_rejects_garbled_input():
+    with pytest.raises(model.ModelError):
+        model.tap_lag(float("nan"), 2.0)
+    with pytest.raises(model.ModelError):
+        model.tap_lag(7.3, 0.0)
