@@ -84,7 +84,7 @@ cmin: layout model
 	$(SIGNOFF) sim $(SWEEPS) drive system --out build/cmin -j $(JOBS)
 
 # short firings at the largest setting and its minimum output capacitance, outside CI
-CMIN_LARGEST ?= 10.1n
+CMIN_LARGEST ?= 10.3n
 
 shortfiring3: layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt,ss_cold,ff_hot --at hys=3 --at cbuck=$(CMIN_LARGEST) \
