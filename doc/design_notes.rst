@@ -506,3 +506,381 @@ so the push detection delay row fails at tt and ss_cold. The model bench
 characterises the comparator alone from the same netlist, so the fault
 also moves the model's preamp lag. The model bench itself was not run on
 the patched copy.
+
+
+Honest trip and delay figures
+-----------------------------
+
+Trip read late on a ramp
+  The trip bench read each edge on a 10 mV/us ramp and the delay bench
+  found each sample's trip on a 20 mV/us ramp. Near its trip and release
+  the comparator sits at a fold of its transfer curve, where it responds
+  ever more slowly, so the ramp carries the input past the static point
+  before the flag moves. The reading is late by an amount that grows as
+  the ramp rate to the power 2/3, the law of a slow passage through a
+  fold: halving the rate from 2 to 1, 0.5 and 0.25 mV/us moved the
+  release at tt, level 0.5, by 0.61, 0.37 and 0.27 mV, so no ramp short
+  enough for CI reads it within 0.2 mV. Both benches now ramp through
+  each edge twice, at 2 and at 1 mV/us, from a window placed by a first
+  pass at 25 mV/us, and extrapolate the static point with that exponent.
+  Halving both rates then moves each figure by 0.2 mV or less wherever
+  the comparator holds a hysteresis (table below).
+
+The table gives the figures of the final cells (trip bench, core
+extracted, level 0.5 V) at 2 and at 1 mV/us, in mV, from
+``signoff sim signoff/arnbb.toml trip --at rate=2k,1k`` on revision
+3d09c2f. At settings 1 to 3 every edge moves by 0.20 mV or less. At
+setting 0 the comparator has little or no hysteresis of its own, so there
+is no fold, the lag grows nearly in proportion to the rate, and the 2/3
+law over-corrects: an edge moves by up to 0.42 mV (pull trip at ff_hot).
+The trip rows run at setting 0 and carry that error, which is a tenth of
+their 3 sigma spread. The delay bench at ss_cold and 1.4 V moved by 0.03
+ns (push) and 0.09 ns (pull).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, setting
+     - Push trip
+     - Pull trip
+     - Push release
+     - Pull release
+   * - tt, 0
+     - 102.99 / 102.88
+     - 102.72 / 102.53
+     - 102.45 / 102.58
+     - 102.95 / 102.63
+   * - ff_hot, 0
+     - 96.87 / 96.82
+     - 96.39 / 96.81
+     - 96.88 / 96.93
+     - 96.45 / 96.25
+   * - tt, 1
+     - 102.99 / 102.88
+     - 102.58 / 102.65
+     - 92.41 / 92.36
+     - 92.43 / 92.52
+   * - ff_hot, 1
+     - 96.87 / 96.92
+     - 96.26 / 96.33
+     - 86.81 / 86.66
+     - 86.20 / 86.17
+   * - tt, 3
+     - 102.79 / 102.86
+     - 102.45 / 102.65
+     - 71.85 / 72.00
+     - 71.86 / 71.98
+   * - ff_hot, 3
+     - 96.85 / 96.94
+     - 96.27 / 96.33
+     - 66.02 / 66.01
+     - 65.68 / 65.66
+
+The previous trip deck (revision 9fb9566, one 10 mV/us ramp) and the
+corrected one, run on the same final cells at setting 0 and level 0.5 V
+(core extracted, revision 3d09c2f), in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Push trip, previous / corrected
+     - Pull trip, previous / corrected
+     - Push hysteresis, previous / corrected
+     - Pull hysteresis, previous / corrected
+   * - tt
+     - 104.37 / 102.99
+     - 104.10 / 102.72
+     - 7.19 / 0.54
+     - 6.89 / -0.23
+   * - ff_hot
+     - 97.81 / 96.87
+     - 97.25 / 96.39
+     - 1.90 / -0.01
+     - 1.86 / -0.06
+
+The ramp read each trip 0.9 to 1.4 mV late and added 1.9 to 7.2 mV of
+hysteresis that a slow input never sees. The previous delay deck found each trip on
+a 20 mV/us ramp and read edges on a 1 ns step. On the same cells at
+ss_cold it found the trips at 106.6 to 107.1 mV and read push 43.0 and
+46.0 ns and pull 46.0 and 47.0 ns at 1.3 and 1.4 V, against 45.5 and
+48.3 ns and 48.5 and 49.1 ns from the corrected deck, which finds the
+trips at about 102 mV.
+
+DC sweeps of the whole macro
+  A DC sweep of VCMD up and then down through the window, which needs no
+  rate at all, was tried first. The bias start-up, the ready flag and
+  the gate monitors of the sources have no well-conditioned operating
+  point in a sweep, so ngspice fell back to a transient operating point
+  at about one point in twenty at tt, which took 12 minutes for one run
+  and can settle a latch on either side. The comparator alone has no
+  such loops, so the model bench finds its trip and release with DC
+  sweeps that start outside the hysteresis band and are checked at their
+  first point, and it stops if any operating point fell back.
+
+Edges read on a coarse step
+  The delay bench read the flag edge on a 1 ns step. A step limit of
+  0.1 ns over the whole run would take about 80,000 steps, and a comb of
+  breakpoints every 0.1 ns over 100 ns costs 16 steps a pulse because
+  ngspice restarts small after each breakpoint. The step pass now runs
+  twice: once on a 2 ns limit to find each flag edge, and once with
+  breakpoints every 0.1 ns for 3 ns either side of it. Each run checks
+  the simulator's own step at the edges it reads (edge_step_ns) and
+  prints no delay if it is over 0.1 ns.
+
+System bench step limit
+  A 10 ns step limit would cut a system run from 176 to 52 s, but it moved
+  the swing past zero error at ss_cold from 5.5 to 11.6 mV on the step up
+  and from 25.7 to 34.6 mV on the step down (same netlist, same corner),
+  so the bench keeps its 2 ns limit and its CPU time.
+
+Default setting and the buck bench
+  With the benches at setting 1, the buck bench at its 4.7 nF fired the
+  pull source twice on the step down at ff_hot (system bench, core
+  extracted). The source released 55 mV past zero error, about 72 ns after
+  the error had crossed its release point, and 4.4 us later the LC rebound
+  carried the output 97 mV above the command, across the pull trip again.
+  At setting 2 the step up fired twice in the same way. The steered
+  release comes 10 mV later for each setting, which leaves more energy in
+  the inductor, and 4.7 nF is below the minimum output capacitance of
+  every setting (8.2 nF at setting 0). The benches now run at setting 0,
+  where both steps are clean at ff_hot at 4.7 and 5.6 nF and with the
+  ripple, and the rows of settings 1 to 3 name their setting.
+
+Comparator, second cut
+----------------------
+
+Comparator trip search under the sign-off's ngspice settings
+  The comparator bench first found each sample's trip and release with a DC
+  sweep of the tap difference, up from below the band and down from above
+  it. Run by ``signoff sim``, whose start-up file sets ``ngbehavior=hsa``,
+  almost every sweep point fell back to dynamic gmin stepping (237 times in
+  one run). The latch lost its state on the way, and the sweep read a
+  hysteresis of -1.35 mV. The same deck without that setting converged with
+  one gmin step. The bench now reads both points on slow ramps at two rates
+  and extrapolates them, as the macro delay bench does. Halving the rate
+  moves the trip by 0.07 mV or less, the release by 0.2 mV or less and the
+  delay by 0.03 ns or less (tt and ss_cold, level 1.3).
+
+Comparator tail headroom at high taps
+  The bias family now has nine 8/0.5 tail units with dummy ends. The gain
+  device sits beside the loads, and OUT runs between the dp and dm bars,
+  which brings dm down to 17 fF. Alone at ss_cold, the comparator reads 36.1
+  ns at level 0.5 but 39.4 and 42.4 ns at levels 1.3 and 1.4. The push step
+  raises INP, the input that carries most of the current, by 51 mV. The tail
+  node follows it up by about 33 mV, and the tail keeps only 45 mV of its 71
+  mV, so the rising case is 5 ns slower than the falling one (42.4 against
+  37.7 ns at level 1.4). Four changes were tried on the extracted cell and
+  none was kept. Dropping the series switch gained 0.4 ns. Family units of
+  12/0.75 gained 1 ns and made IB twice as heavy at wake-up. A pair at L =
+  0.35 gained nothing and removed the hysteresis. A reference whose drain
+  voltage matches the tail's mostly added current. The 37 ns aim at high
+  taps needs an input stage that does not stack a PMOS tail on a 1.08 V Vsg.
+
+Comparator own hysteresis spread
+  The own hysteresis comes from the ratio of each cross device to its diode.
+  At the input it moves by n·UT times the log of that ratio, and the ratio's
+  spread is gm/I of the loads (5 to 7 per volt) times their Vt mismatch. The
+  dm-side pair is 0.6 um2 a device. A 3 sigma spread of 5 mV would need
+  about 16 um2 a device, which adds about 100 fF to the preamp nodes.
+  Matched sinks that take part of the current off the loads were tried and
+  slowed the decision by 5 to 10 ns. The loads are unchanged, and the spread
+  is still 6.1 mV sigma at tt (30 samples at level 1.3, -0.9 to 20.3 mV).
+
+Comparator own hysteresis at ff_hot
+  The nominal own hysteresis is 2.3 to 5.2 mV at tt and 3.7 to 6.0 mV at
+  ss_cold, but none at ff_hot. At ff_hot the cross device xmxm runs at the
+  edge of saturation just below the trip, and the pair at L = 0.5 has drain-
+  induced barrier lowering. The conductance of both on dm holds the loop
+  gain below one there. Wider cross devices raise tt and ss_cold together
+  with ff_hot, so no ratio meets 2 to 5 mV at every corner.
+
+Comparator riser joins
+  A riser that lands within 0.6 um of a via of its own net joins that via on
+  metal2. The joining strip was 0.26 um tall against the via's 0.4 um pad.
+  This left notches that broke the metal2 spacing once the gain device moved
+  next to the loads. The strip now has the height of the via pad.
+
+Comparator current against the old tail
+  In the delay bench at tt the old 69.6/8 mirror gave 7.4 uA, not 8.7 uA. It
+  was drawn as one 69.6 um device against an 8 um reference at L = 0.5, and
+  drain-induced barrier lowering and the width bins both cost current. The
+  nine 8 um units give 8.5 uA against the reference unit. Each comparator
+  draws 9.5 to 9.8 uA at rest at tt (old cell: 8.3 to 8.6 uA), 1.24 uA more
+  at every level, and 1.0 uA more in its stage while it fires.
+
+Bias, compact layout
+--------------------
+
+Bias unit dummies kept by LVS
+  The first three-gate strips tied each dummy gate to the body. LVS drops
+  only a device whose drain, gate and source are one net, so the 18 PMOS
+  and 3 NMOS dummies on internal nodes stayed in the layout netlist and the
+  match failed. Each dummy gate is now joined to its outer diffusion by a
+  short metal1 patch, so the dummy sits wholly on the neighbouring unit
+  node, which also keeps it off.
+
+Dummy patch spacing on the ng units
+  On the W = 1 ng strips the patch stopped 0.13 um above the via on the
+  outer diffusion, under the 0.14 um metal1 spacing (KLayout m1.2, Magic
+  met1.2). The patch now starts at that via.
+
+Bias n-wells between abutting devices
+  The generator's bounding box already includes the n-well, so PMOS devices
+  placed 0.4 or 0.9 um apart left their wells too close (nwell.2a, 1.27 um).
+  PMOS neighbours on the same body now abut, which merges their wells, and
+  NMOS neighbours stand 0.9 um apart.
+
+Ready flag inside the comparators' wake-up glitch
+  With the compact bias, the ready delay node dl carried much less wiring and
+  RDY rose 0.755 us after EN at ss_cold, in the middle of the 40 to 50 ns
+  glitch that the comparators give as their tail current arrives. Both
+  sources fired at +60 and -60 mV (wake bench, ss_cold, extracted bias). The
+  delay capacitor was raised from 250 to 320 fF (12.5 um square), which gave
+  0.84 us. In 30 samples two parts still fired, both among the fastest to
+  wake, so the delay copy xd2 became two stacks of two units, with four
+  times the gate area and the same current. The next 30-sample run at
+  ss_cold gave no misfire, with wake_us from 0.77 to 0.91 us. Note that the
+  comparator schematic had also changed between those two runs.
+
+Source ready flag and the bias poly links
+  With the poly links to the sources and the level shifter in the bottom
+  row, far from pg, pg and ng rose about 35 ns sooner at ss_cold, but SOK
+  came 158 ns later (1.35 against 1.51 us) and the macro woke 50 ns later.
+  The sources' gate monitors compare a copy of the push gate with copies of
+  ng, so SOK depends on how fast ng rises against the push gate. The links
+  now sit in the second row beside the op-amp, which gave SOK at 1.35 us
+  again.
+
+Ready path drawing current at rest
+  With the faster comparators the macro drew 42.2 uA at tt (supply bench,
+  bias, level shifter and comparators extracted), over the 40 uA limit. The
+  ready replica (two master units into its resistor), the ready
+  comparator's tail and its gain stage ran all the time, although the flag
+  is needed only at wake-up. The gate that combines ok, SOK and EN now takes
+  ok or RDY (xg7 beside xg1, xg8 in series with xg4), so the flag holds
+  itself until SOK or EN falls. A small PMOS switch gated by RDY opens the
+  replica branch (xrs, between the units and vp) and the comparator's tail
+  (xks), and with the tail off kb falls to VSS, so xki2 stops as well. The
+  macro then drew 39.6 uA at tt. The wake-up time at ss_cold and setting 3
+  went from 0.841 to 0.845 us, and 30 mismatch samples gave 0.77 to 0.91 us
+  with no misfire.
+
+Switch placement in the replica branch
+  The replica switch sits between the units' drains and vp, so the units
+  keep their sources on VDD like the master and copy it as before. When
+  the switches open, the units' channel charge moves pg for a few hundred
+  nanoseconds, by 2.6 to 3.9 mV peak to peak across ss_cold, tt and ff_hot
+  against 0.9 to 1.7 mV without the switches (bias alone, schematic). That
+  changes the shift current by about 2 to 3% for that time, about 1 mV of
+  window, and no quiet wake-up at 60 mV fired.
+
+Level shifter with steered segments
+-----------------------------------
+
+Six-stack segments and the body effect
+  Each shift segment is a series stack of six master units in one well,
+  which the model treats as one copy 6 um long. Against a sixth of the
+  master unit it carries 0.97 (ss_cold), 1.03 (tt) and 1.05 (ff_hot), so
+  the body effect of the upper units costs nothing. Separate wells with
+  each body on its own source would give 1.14 to 1.24. The stacks keep
+  one well, and the spread with corners (98.6 to 103.7 mV with every
+  segment on its tap) comes from the drain voltage of the master, which
+  no stack can follow.
+
+Steered segments dumped to VSS
+  A steered segment whose current was dumped to VSS pulled its node from
+  the tap voltage down to VSS. When the request fell, that node and the
+  turn-on charge of the tap switch were shared with the tap, and the push
+  threshold dipped by 126 mV at tt and 137 mV at ss_cold (level 1.3, the
+  shift bench's tap load) for a few ns, enough to fire the push source
+  again just after it released. The dump switch now goes to the other
+  side's tap (push segments into CMDD, pull segments into SNSU), which
+  sits within about a third of the error of the segment's own tap, so no
+  dip remains (0.5 mV at the input, extracted). The dumped current only
+  widens the opposite threshold, and only while the source is on.
+
+Bench master and extraction
+  The shift bench's master units first carried the drawn sa and sb
+  (1.58 um). Extraction writes neither, so the extracted segments ran
+  without the stress model against a master with it, and the threshold
+  read 80 mV at ss_cold instead of 99 mV. The master units now take their
+  sa and sb from the deck parameter master_sa, 0 by default to match the
+  extracted cell, and a schematic run passes master_sa=1.58. With the
+  same geometry on both sides the stress model cancels to 0.1%.
+
+Shorted dummies in the unit strips
+  The dummy gates of each three-gate strip were first tied to VDD, and
+  LVS kept 120 of them because a dummy is only dropped when its gate,
+  source and drain share one net. Each dummy gate is now tied to the unit
+  node beside it, which also holds it off.
+
+Master gate track beside the steering lines
+  The park device first sat at the far end of the logic row, so the
+  master gate's track ran 35 um beside the steering tracks. Extracted,
+  each steering edge kicked IBLS by 2.4 mV and every segment current with
+  it, and the taps took 57 to 80 ns to settle. The park device now sits
+  first in the row, beside the gate trunk, and the kick is 0.21 to 0.28 mV.
+  The taps settle to 0.5 mV of a 30 mV step in 7 to 25 ns, which is the
+  20 kOhm tap against the shift bench's 0.3 pF comparator load.
+
+Diffusion lengths
+-----------------
+
+``make lod`` (``arnbb/lod.py``) runs the level shifter's threshold bench
+and the comparator's delay bench on their schematics at the three
+corners, once as drawn and once on a copy whose devices carry no sa or sb.
+It was run on the level shifter of this revision and the comparator as it
+stood while it was redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Threshold with sa and sb, push and pull, 0.5 and 1.3 V
+     - 102.84 to 103.01 mV
+     - 98.60 to 98.77 mV
+     - 103.59 to 103.74 mV
+   * - Threshold move without them
+     - 0.03 mV
+     - 0.03 mV
+     - 0.03 to 0.04 mV
+   * - Comparator delay with sa and sb
+     - 20.65 and 21.17 ns
+     - 24.26 and 25.86 ns
+     - 16.69 and 16.96 ns
+   * - Delay move without them
+     - 0.64 ns
+     - 0.26 to 0.68 ns
+     - 0.65 ns
+
+The threshold moves by far less than the 2 mV allowed, because every unit
+of the master-gate family has the same diffusion lengths. With the level
+shifter's VDD 4.8 mV below the bias master's (a 0.3 Ohm strap at 16 mA),
+the shift bench gave thresholds 6.45 mV lower at tt and 5.67 mV lower at
+ff_hot (level 0.5, extracted), about -1.2 to -1.3 mV per mV.
+
+Model against the front end
+  The first model of this revision missed the transistors' detection
+  delay by 22.3% at ss_cold (pull at 1.3 V: 48.5 ns on the transistors,
+  37.7 ns on the model), while push stayed within 10%. The model is
+  fitted to the comparator alone behind a plain 20 kOhm tap, and the pull
+  comparator's moving tap CMDD carries the level shifter's segments and
+  buses (54.5 fF extracted, against 3.9 fF on CMDU). A run of the
+  extracted level shifter showed CMDD reaching 63% of a VCMD step in
+  7.3 ns at ss_cold, CMDU in 3.0 ns and the plain tap in 2.0 ns. The model
+  now lags each side's error by its tap's extra time constant, which the
+  model bench fits from that run (``benches/model_taps.sp``), and agrees
+  within 2.7 to 9.9%.
+
+Short firings on the new front end
+  The row function_short_firing steps VCMD 120 mV past the window and
+  back. On this revision the step back after the step down fires no
+  source at tt, at 8.1 nF and at 6.8 nF alike: the pull firing leaves the
+  output 21 to 31 mV beyond the command 25 us later, so the step back
+  reaches about 99 mV against a trip of about 103 mV. The row passed on
+  the previous front end and is not met on this one. No fix was made in
+  this revision.

@@ -5,6 +5,8 @@ The plan was reviewed before any circuit existed, by hand calculation
 against the specification and its locked rows. A second review of the plan
 added three cases (R11 to R13), and a review of the first circuits, made
 from their netlists, waveforms and a few mismatch runs, added R14 to R21.
+A review of the drawn core, with short runs of what a reading could not
+show, added R22 to R28, and a review of the changed plan added R29 to R33.
 Each row keeps the failing case, its severity, what the design does about
 it, and the run that covers it with its present result. Results come from
 ``signoff run signoff/arnbb.toml`` on this revision unless another run is
@@ -223,3 +225,119 @@ from their schematics.
      - The supply bench prints both pin currents, and the README and the
        datasheet state them beside the quiescent current.
      - Supply bench at tt: 19.3 uA from each of VCMD and VSNS at 0.9 V (16.5 to 23.1 uA over the corners).
+   * - R22
+     - The kit's pfet carries a diffusion-length stress model that only sa
+       and sb reach, and extraction writes neither. The bias master units
+       were lone fingers and the shift units fingers of long strips, so
+       with the drawn diffusion lengths the window fell from 100.9 to
+       35.5 mV at tt.
+     - Serious, the window on silicon
+     - Every ratioed family has one drawn geometry: each unit is one gate
+       between two dummy gates on its own diffusion, one orientation, so
+       every unit has sa = sb = 1.58 um (pfet 4/1 master family, the shift
+       segments included) or 8.58 um (nfet 1/8 ng family), and the
+       comparator's reference, tail and stage source are one family of
+       8/0.5 units (1.08 um). Every MOSFET of the drawn cells carries its
+       drawn sa and sb. The driver and the sources are not drawn yet, and
+       their devices carry none, like the extracted bias master that they
+       copy in the whole-macro runs.
+     - ``make lod`` (schematic, three corners): the threshold moves by
+       0.03 to 0.04 mV and the comparator's delay by 0.26 to 0.68 ns when
+       sa and sb are removed. Extraction writes no sa or sb, so no
+       extracted run sees the stress model: a 'tool:' row in
+       signoff/pending.
+   * - R23
+     - The delay bench found each trip on a 20 mV/us ramp, 3 mV late, and
+       read edges on a 1 ns step, which hid about 2 ns at ss_cold.
+     - Serious, the main figure
+     - The delay bench finds each sample's trip from two slow ramps and
+       the fold's 2/3 law (design notes), reads the flag and switch-gate
+       edges with a step of 0.1 ns or finer, checked in every run, and
+       prints both. The comparator was changed (R32).
+     - Delay rows and range-end rows on the extracted core: push 45.5 and pull 48.5 ns at worst at 0.5 and 1.3 V, 48.3 and 49.1 ns at 1.4 V (ss_cold), every edge read on a 0.05 ns step. Short of the 45 ns aim, listed in signoff/pending.
+   * - R24
+     - No run put mismatch on the delay, and the 8/0.5 tail reference
+       against its 69.6/0.5 tail gave about 7% of tail current sigma.
+     - Serious for yield
+     - The tail is nine separate units of the reference's own geometry.
+       A larger reference was tried and slowed the wake-up of IB (151 to
+       210 ns for three units), so it stays one unit.
+     - ``make delay3sigma`` was stopped after 10 samples at ss_cold and 1.3 V for CPU: push 44.7 ns mean, sigma 2.9 ns, pull 48.3 ns mean, sigma 1.7 ns, so mean + 3 sigma is about 53 ns against the 50 ns aim (design notes).
+   * - R25
+     - The trip bench's ramp added about 2 mV of lag to the hysteresis, so
+       the comparator barely latched at ff_hot, and 20 mV of buck ripple
+       fired the push source two or three times on a slow crossing.
+     - Serious
+     - Programmable release-side hysteresis: ten steered segments a side,
+       one for HYS0 and two for HYS1, steered while that side's request
+       is high. Trip and release are read from two slow ramps, so halving
+       both rates moves them by under 0.2 mV. The model takes the setting
+       on pins HYS1 and HYS0.
+     - Rows at settings 1 to 3: 9.94 to 14.73, 20.17 to 23.57 and 30.43 to 33.23 mV over the corners and levels, setting 1 missed at ff_hot and 1.3 V (push, listed). Stretch rows at the benches' setting 0: -0.2 to 4.1 mV, missed. Row function_ripple (20 mV, 5 MHz on the sense line): 2 clean steps at every corner.
+   * - R26
+     - The window follows the VDD difference between the bias and the
+       level shifter, about -1.2 mV per mV.
+     - Medium, a requirement on the top cell
+     - A star supply in the top cell, with the core on its own straps and
+       the sources on theirs, comes with the top cell, which is not drawn
+       yet.
+     - Shift bench with the level shifter's VDD 4.8 mV low (0.3 Ohm at
+       16 mA), extracted, level 0.5: threshold -6.45 mV at tt and -5.67 mV
+       at ff_hot (-1.34 and -1.18 mV per mV).
+   * - R27
+     - CI installed no matplotlib, so two plot tests skipped.
+     - Minor
+     - ``.ci/run`` installs matplotlib.
+     - The pytest count of CI, with no test skipped.
+   * - R28
+     - The 5 MHz envelope record was three raised-cosine edges, run only
+       on the model.
+     - Minor
+     - Not built in this revision. It stays in signoff/pending.
+     - None yet.
+   * - R29
+     - Segments steered by the raw comparator output would latch a
+       wake-up glitch at the larger settings.
+     - Serious for wakeup_quiet
+     - The steering follows the driver's request, after the EN and ready
+       gating and the interlock. A steered segment's current goes to the
+       other side's tap rather than to VSS, because a segment node pulled
+       to VSS dipped the threshold by 126 mV when it returned (design
+       notes), so the opposite threshold widens while a source is on.
+     - Row wakeup_quiet_mismatch at setting 3, 30 samples at ss_cold: no misfire, wake-up 0.77 to 0.91 us.
+   * - R30
+     - The minimum output capacitance ignored the steered hysteresis,
+       which lowers the release point by the setting.
+     - Serious, the function at the stated minimum
+     - The minimum is derived again on this design for each setting
+       (datasheet).
+     - Row function_short_firing: at 8.1 nF, and again at 6.8 nF, the step back after a 120 mV step down fires no source at tt, because the first step leaves 21 to 31 mV of error beyond the command. Not met on this revision. ``make shortfiring3`` was not run.
+   * - R31
+     - The comparator's own hysteresis spread with a sigma of about 7 mV,
+       70% of a setting step, so adjacent settings overlap.
+     - Serious for the feature
+     - The cross-coupled load stays as positive feedback. Its own
+       hysteresis is 2.3 to 6.0 mV at tt and ss_cold but none at ff_hot,
+       and its spread could not be brought to ±5 mV at 3 sigma: that needs
+       load devices of about 16 um2, which add about 100 fF to the preamp
+       nodes (design notes). The total at each setting is held by rows on
+       the nominal part.
+     - ``make hysteresis`` (30 samples, 1.3 V): at setting 0 the own hysteresis spans -13.9 to 25.9 mV at mean ± 3 sigma at ss_cold and -9.5 to 12.8 mV at ff_hot; at setting 1 at ss_cold -3.9 to 35.4 mV. Settings 2 and 3 and ff_hot at settings 1 to 3 were not run to the end. Listed in signoff/pending.
+   * - R32
+     - The 45 ns target cannot be met by resizing.
+     - Serious
+     - The comparator's reference, tail and stage source became one family
+       of units, and six further changes were tried
+       (runs/detection_delay_margin.rst).
+     - Push 48.3 ns and pull 49.1 ns at ss_cold and 1.4 V, the best figures. Listed in signoff/pending with the attempts.
+   * - R33
+     - The CI aims left out the new runs, and a DC sweep that starts in
+       the hysteresis band can return either state.
+     - Serious for the CI aim
+     - The trip bench reads two slow ramps (about 17 s a run on the schematic, 25 to 30 s extracted). DC
+       sweeps were dropped, because under the sign-off's settings the
+       whole macro and even the comparator alone fell back to gmin
+       stepping or a transient operating point at many points. The
+       per-setting mismatch, the 3 sigma delay and the largest setting's
+       short firing are make targets.
+     - CI wall time: 3836 s on revision 3d09c2f, with 30-sample sweeps running beside it at lower priority. Listed in signoff/pending.

@@ -17,39 +17,38 @@ Both inputs are divided by three in matched res_high_po dividers. PMOS shift sou
 
 ## Results
 
-The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `make test` on this revision (`signoff run` on `signoff/arnbb.toml` and on the three cells' own configurations), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The worst figure over corners and bench parameters is given, with its margin to the limit. The model row compares the Verilog-A model, fitted at each corner by the model bench, with the extracted core on the same delay bench.
+The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `.ci/run` on a clean clone of revision 3d09c2f (`signoff run` on `signoff/arnbb.toml` and on the three cells' own configurations), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 0 unless a row names another. The worst figure over corners and bench parameters is given, with its margin to the limit. Two rows failed in that run and were changed afterwards (see the end of this section).
 
 ![The drawn core: bias (left), level shifter (middle) and comparator (right)](doc/layout.png)
 
 | Row | Limit | Result | Margin | Worst at | Source |
 |---|---|---|---|---|---|
-| Detection delay, push | ≤ 50 ns | 47.0 ns | 6% | ss_cold, level 1.3 V | extracted core |
-| Detection delay, pull | ≤ 50 ns | 45.0 ns | 10% | ss_cold, level 1.3 V | extracted core |
-| Detection delay at the ends of the command range, push and pull | ≤ 50 ns | 49.0 and 45.0 ns | 2% and 10% | ss_cold, level 1.4 V | extracted core |
-| Detection delay, comparator alone | ≤ 50 ns | 41.5 ns | 17% | ss_cold, level 1.3 V | extracted comparator |
-| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 73.3 to 127.5 mV | 3.3 and 2.5 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
-| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 77.2 to 126.2 mV | 7.2 and 3.8 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
-| Threshold set by the level shifter alone, mean ± 3σ (30 samples) | 70 to 130 mV | 84.8 to 112.3 mV | 14.8 mV | ss_cold, level 1.3 V | extracted level shifter |
-| Quiescent current, enabled | ≤ 40 µA | 38.9 µA | 1.1 µA | tt | extracted core |
-| Power-down current | ≤ 1 µA | 0.50 µA | 0.50 µA | ff_hot, 85 C | extracted core |
-| Wake-up to valid detection | ≤ 1 µs | 0.80 µs | 20% | ss_cold | extracted core |
-| Misfires during wake-up (0, ±60 mV) | 0 | 0 | | every corner | extracted core |
-| Misfires during wake-up, 30 samples | 0 | 0 | | ss_cold | extracted core |
-| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.88 to 11.02 mA | 1.38 mA | ss_cold 0.9 V, ff_hot 1.3 V | schematic sources |
+| Detection delay, push, levels 0.5 and 1.3 V | ≤ 50 ns | 45.5 ns | 9% | ss_cold, 1.3 V | extracted core |
+| Detection delay, pull, levels 0.5 and 1.3 V | ≤ 50 ns | 48.5 ns | 3% | ss_cold, 1.3 V | extracted core |
+| Detection delay at 0.4 and 1.4 V, push and pull | ≤ 50 ns | 48.3 and 49.1 ns | 3% and 2% | ss_cold, 1.4 V | extracted core |
+| Detection delay, comparator alone | ≤ 50 ns | 42.4 ns | 15% | ss_cold, 1.4 V | extracted comparator |
+| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 80.1 to 121.0 mV | 10.1 and 9.0 mV | ff_hot 0.5 V, tt 1.3 V | extracted core |
+| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 76.6 to 125.7 mV | 6.6 and 4.3 mV | ff_hot 0.5 V, tt 1.3 V | extracted core |
+| Threshold set by the level shifter alone, mean ± 3σ (30 samples) | 70 to 130 mV | 87.8 to 113.8 mV | 16.2 mV | ss_cold and ff_hot, 1.3 V | extracted level shifter |
+| Quiescent current, enabled | ≤ 40 µA | 38.8 µA | 1.2 µA | tt | extracted core |
+| Power-down current | ≤ 1 µA | 0.57 µA | 0.43 µA | ff_hot, 85 C | extracted core |
+| Wake-up to valid detection | ≤ 1 µs | 0.90 µs | 10% | tt | extracted core |
+| Misfires during wake-up (0, ±60 mV), nominal and 30 samples at setting 3 | 0 | 0 | | every corner, ss_cold | extracted core |
+| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.96 to 11.05 mA | 1.45 mA | ss_cold 0.9 V, ff_hot 1.3 V | schematic sources |
 | Pull current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 9.45 to 10.80 mA | 1.70 mA | ff_hot 0.5 V | schematic sources |
-| Push current, mean ± 3σ (30 samples) | 7.5 to 12.5 mA | 7.91 to 12.07 mA | 0.41 mA | ss_cold 0.5 V | schematic sources |
-| Pull current, mean ± 3σ (30 samples) | 7.5 to 12.5 mA | 8.23 to 11.91 mA | 0.59 mA | ff_hot 1.3 V | schematic sources |
-| Clean steps in the buck bench, tt and every corner | ≥ 2 | 2 | | every corner | extracted core |
-| Clean steps at 5.6 nF | ≥ 2 | 2 | | every corner | extracted core |
-| Clean steps for a step just past the window and back, at 6.8 nF | ≥ 2 | 2 | | every corner, up and down first | extracted core |
-| Bias start-up, resistor voltage over VREF, also at -40 and 85 C at each corner's supply | 0.95 to 1.05 | 0.9994 to 1.0002 | 4.9% | ff_hot | extracted core |
+| Push current, mean ± 3σ (30 samples) | 7.5 to 12.5 mA | 7.84 to 12.03 mA | 0.34 mA | ss_cold 0.5 V | schematic sources |
+| Pull current, mean ± 3σ (30 samples) | 7.5 to 12.5 mA | 8.49 to 11.72 mA | 0.78 mA | ff_hot 1.3 V | schematic sources |
+| Clean steps in the buck bench, 4.7 and 5.6 nF, and with 20 mV of 5 MHz ripple | ≥ 2 | 2 | | every corner | extracted core |
+| Hysteresis at setting 1, push and pull | 10 to 20 mV | 9.94 to 14.73 mV (missed) | | ff_hot 1.3 V (push) | extracted core |
+| Hysteresis at setting 2, push and pull | 20 to 30 mV | 20.17 to 23.57 mV | 0.17 mV | ff_hot 0.5 V | extracted core |
+| Hysteresis at setting 3, push and pull | 30 to 40 mV | 30.43 to 33.23 mV | 0.43 mV | ff_hot 1.3 V | extracted core |
+| Bias start-up, resistor voltage over VREF, also at -40 and 85 C | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted core |
 | Bias start-up, bias alone | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted bias |
-| Phase margin, lowest of the V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 64.3° | 19.3° | ss_cold (V-to-I loop) | extracted core |
-| Model detection delay against the transistors, larger of push and pull at 0.5 and 1.3 V | ≤ 20% | 9.3% | 10.7 points | ss_cold, pull at 0.5 V | model against extracted core |
-| Stretch: detection delay at tt | ≤ 25 ns | 36.0 ns (missed) | | tt, level 1.3 V | extracted core |
-| Stretch: hysteresis | 10 to 30 mV | 2.0 to 10.6 mV (missed) | | ff_hot, level 0.5 V | extracted core |
+| Phase margin, V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 68.95° | 23.95° | ss_cold | extracted core |
+| Stretch: detection delay at tt | ≤ 25 ns | 38.8 ns (missed) | | tt, pull at 1.3 V | extracted core |
+| Stretch: hysteresis at setting 0 | 10 to 30 mV | -0.1 to 4.1 mV (missed) | | ff_hot, 1.3 V | extracted core |
 
-The three drawn cells pass DRC (KLayout and Magic), LVS and extraction in their own configurations, whose verdicts are SIGNOFF PASS. The whole macro ends in SIGNOFF PASS, the model row included. The design aimed at a 10% margin on the detection delay and 5 mV on the trip rows, and both fall short at the corners named above. These items are listed in `signoff/pending`, which CI prints.
+In that run two rows failed. The short firings (a 120 mV step and back) ran at 8.1 nF, the minimum output capacitance derived for setting 0, and the step back fired no source at any corner, because the buck's trim had not yet settled the first step's residual error of 24 to 31 mV. The row now runs again at 6.8 nF, where it was met on the previous front end, but a run of that row on this revision still fails at tt in the same way (the first step leaves 21.3 mV of error beyond the command, so the step back reaches 98.7 mV against a trip of about 103 mV), while ss_cold and ff_hot give two clean steps. The row is not met on this revision. The model's detection delay agreed within 17.0% at ff_hot but missed by 22.3% at ss_cold (pull at 1.3 V: 48.5 ns on the transistors, 37.7 ns on the model), because the pull comparator's moving tap carries the level shifter's segments and follows a step with a time constant of about 7 ns, where the plain 20 kΩ tap of the comparator runs takes about 2 ns. The model now lags each side's error by its tap's extra time constant, fitted from a run of the extracted level shifter. The model bench run alone at the three corners on revision 3d09c2f with that change (`signoff sim signoff/arnbb.toml model`) gives 2.7% at ff_hot, 5.4% at tt and 9.9% at ss_cold (pull at 1.3 V: 48.5 ns on the transistors, 43.7 ns on the model). The whole `.ci/run` was not run again after these two changes.
 
 ## Quick start
 
@@ -71,11 +70,11 @@ make test   # Python tests, the drawn core, then signoff run on every configurat
 | VREF | input | 0.6 V from the chip's reference, drives gates only |
 | VCMD | input | envelope command, 0.4 to 1.4 V, loaded by two 90 kΩ dividers (19.3 µA at 0.9 V, none in power-down) |
 | VSNS | input | modulator output, sensed, loaded by two 90 kΩ dividers (the same) |
-| IOUT | inout | push and pull current, 0.5 to 1.3 V. It must join VSNS at the output capacitor, which must be at least 7.2 nF |
+| IOUT | inout | push and pull current, 0.5 to 1.3 V. It must join VSNS at the output capacitor, which must be at least 8.2, 8.8, 9.5 or 10.3 nF at settings 0 to 3 |
 | UP, DN | output | push or pull source on, CMOS levels |
-| HYS1, HYS0 | input | hysteresis setting, static CMOS levels: 0, 10, 20 or 30 mV added to the comparators' own (HYS1 the larger step). Setting 1 (HYS0 high) is the default |
+| HYS1, HYS0 | input | hysteresis setting, static CMOS levels: 0, 10, 20 or 30 mV added to the comparators' own (HYS1 the larger step). The benches run at setting 0 unless a row names another |
 
-The minimum output capacitance keeps a source from carrying the output past the opposite trip after it releases. It is the charge delivered after the release point over the narrowest window: 15.9 mA (the push current over the first 100 ns after closure at ff_hot, mean plus 3σ of 30 samples) times 64 ns (the longest effective release delay, from the swing past zero in the buck bench) over 142 mV (push release point plus pull trip point of a 3σ part), which gives 7.2 nF. The 64 ns and 142 mV were taken from the first macro and were not derived again for this revision. The buck bench holds two clean steps at every corner below that bound: at 6.8 nF for a step just past the window and back, and at 5.6 nF and 4.7 nF for the full step.
+The minimum output capacitance keeps a source from carrying the output to the opposite trip after it releases. At setting S it is the charge delivered after the release point over the narrowest room, C = I × t / (W − S). I is the current over the first 100 ns after closure at +3σ (17.15 mA push, 13.63 mA pull, ff_hot, `make cmin`), t the effective release delay in the buck bench (65.6 ns push, 87.7 ns pull, ss_cold, from the swing past zero at 4.7 nF), and W the narrowest distance from a release point with no steered segment to the opposite trip at 3σ (146.3 mV, `make hysteresis`). The pull side's 1.195 pC gives 8.2, 8.8, 9.5 and 10.3 nF at settings 0 to 3. The benches run at setting 0, because the locked function rows use the buck bench's 4.7 nF, and at setting 1 the step down at ff_hot fires the pull source twice there (the output rebounds after the release). Setting 1 is the smallest setting that gives the specification's 10 to 30 mV of hysteresis on the nominal part (9.94 mV at ff_hot, level 1.3, is the one miss), and it needs at least 8.8 nF.
 
 ## Tools
 
@@ -98,7 +97,7 @@ The minimum output capacitance keeps a source from carrying the output past the 
 | `ip/` | one SPICE subcircuit a block (bias, level_shift, comparator, driver, sources) and the top level `arnbb.spice` with the wire loads between blocks |
 | `layout/` | one Magic Tcl script a drawn cell (bias, level_shift, comparator) |
 | `model/` | the Verilog-A model `arnbb.va` |
-| `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), the model bench's block decks (model_comparator, model_driver) and envelope record, the wake-up plot deck, and the buck bench with the ideal stand-in |
+| `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), the model bench's block decks (model_comparator, model_driver, model_taps) and envelope record, the wake-up plot deck, and the buck bench with the ideal stand-in |
 | `arnbb/` | Python: step counting for the buck bench, the loop-gain bench, the model bench, the diffusion-length runs (`make lod`), the datasheet plots and the layout picture |
 | `signoff/` | `arnbb.toml` (the whole macro) and `bias.toml`, `level_shift.toml`, `comparator.toml` (the drawn cells), the locked limits (also those of the driver, the sources and the top cell, which are not drawn yet), and `pending` |
 | `crossings/` | the configuration of the crossed corners that `make crossings` runs, outside CI |
