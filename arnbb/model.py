@@ -281,7 +281,6 @@ class Bench:
             raise ModelError(str(error)) from None
         if re.search(r"failed!", log):
             raise ModelError(f"{name}: a measure failed, see {name}.log")
-
         return read_values(log, expect, name)
 
     def write_model(self, parameters, corner):
