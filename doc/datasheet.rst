@@ -355,7 +355,8 @@ Trip point sigma at the input                   5.4 to 7.3 mV          trip benc
 Comparator's own hysteresis, mean ± 3σ          -13.9 to 25.9 mV       setting 0, ss_cold, 1.3 V, 30 samples
 Comparator's own hysteresis, sigma              0.9 to 6.6 mV          setting 0, ff_hot to ss_cold
 Total hysteresis at setting 1, mean ± 3σ        -3.9 to 35.4 mV        ss_cold, 1.3 V, 30 samples
-Detection delay at ss_cold, 1.3 V, 10 samples   44.7 and 48.3 ns mean  push and pull, sigma 2.9 and 1.7 ns
+Total hysteresis at setting 2, mean ± 3σ        5.7 to 45.4 mV         ss_cold, 1.3 V, 30 samples
+Detection delay at ss_cold, mean + 3σ           52.2 to 56.5 ns        1.3 and 1.4 V, 28 to 30 samples
 Source and sink current sigma                   3.2 to 4.3%            drive bench, 30 samples, schematic sources
 Source current, first 100 ns, mean ± 3σ         13.6 to 17.15 mA       drive bench at ff_hot, 30 samples
 Sink current, first 100 ns, mean ± 3σ           10.8 to 13.6 mA        drive bench at ff_hot, 30 samples

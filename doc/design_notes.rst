@@ -883,4 +883,223 @@ Short firings on the new front end
   output 21 to 31 mV beyond the command 25 us later, so the step back
   reaches about 99 mV against a trip of about 103 mV. The row passed on
   the previous front end and is not met on this one. No fix was made in
-  this revision.
+  this revision. At setting 3 and its minimum of 10.3 nF (``make
+  shortfiring3``, revision eb624bc) both short firings are clean at every
+  corner, with swings past zero of 1.3 to 22.4 mV.
+
+Hysteresis settings with mismatch
+---------------------------------
+
+``make hysteresis`` runs the trip bench with 30 mismatch samples at every
+setting at ss_cold and ff_hot and 1.3 V, where the comparator's own
+hysteresis is largest. The table gives the conditions that finished on
+revision eb624bc (setting 0 also at 0.5 V), core extracted. A condition
+with fewer than 10 finished samples is left out, and the ones missing
+from the table were not run to the end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Corner, level
+     - Side
+     - Samples
+     - Mean
+     - Sigma
+     - Mean ± 3 sigma
+     - Lowest and highest sample
+   * - 0
+     - ff_hot, 0.5 V
+     - push
+     - 30
+     - 0.8 mV
+     - 2.22 mV
+     - -5.9 to 7.4 mV
+     - -0.5 and 7.8 mV
+   * - 0
+     - ff_hot, 0.5 V
+     - pull
+     - 30
+     - 0.2 mV
+     - 0.92 mV
+     - -2.6 to 3.0 mV
+     - -0.5 and 3.9 mV
+   * - 0
+     - ss_cold, 0.5 V
+     - push
+     - 30
+     - 4.7 mV
+     - 5.82 mV
+     - -12.8 to 22.1 mV
+     - -0.9 and 18.9 mV
+   * - 0
+     - ss_cold, 0.5 V
+     - pull
+     - 30
+     - 2.9 mV
+     - 4.65 mV
+     - -11.0 to 16.9 mV
+     - -0.8 and 15.2 mV
+   * - 0
+     - ff_hot, 1.3 V
+     - push
+     - 30
+     - 1.6 mV
+     - 3.73 mV
+     - -9.5 to 12.8 mV
+     - -0.9 and 11.7 mV
+   * - 0
+     - ff_hot, 1.3 V
+     - pull
+     - 30
+     - 0.8 mV
+     - 2.41 mV
+     - -6.4 to 8.1 mV
+     - -1.5 and 8.7 mV
+   * - 0
+     - ss_cold, 1.3 V
+     - push
+     - 30
+     - 6.0 mV
+     - 6.64 mV
+     - -13.9 to 25.9 mV
+     - -0.4 and 21.5 mV
+   * - 0
+     - ss_cold, 1.3 V
+     - pull
+     - 30
+     - 3.7 mV
+     - 5.47 mV
+     - -12.7 to 20.2 mV
+     - -0.8 and 17.4 mV
+   * - 1
+     - ff_hot, 1.3 V
+     - push
+     - 27
+     - 12.1 mV
+     - 3.78 mV
+     - 0.7 to 23.4 mV
+     - 9.4 and 21.4 mV
+   * - 1
+     - ff_hot, 1.3 V
+     - pull
+     - 27
+     - 11.2 mV
+     - 2.43 mV
+     - 3.9 to 18.5 mV
+     - 9.6 and 18.9 mV
+   * - 1
+     - ss_cold, 1.3 V
+     - push
+     - 30
+     - 15.8 mV
+     - 6.54 mV
+     - -3.9 to 35.4 mV
+     - 9.0 and 30.9 mV
+   * - 1
+     - ss_cold, 1.3 V
+     - pull
+     - 30
+     - 15.2 mV
+     - 8.39 mV
+     - -10.0 to 40.4 mV
+     - 8.4 and 39.7 mV
+   * - 2
+     - ff_hot, 1.3 V
+     - push
+     - 28
+     - 22.0 mV
+     - 3.75 mV
+     - 10.7 to 33.2 mV
+     - 19.1 and 31.7 mV
+   * - 2
+     - ff_hot, 1.3 V
+     - pull
+     - 28
+     - 21.4 mV
+     - 2.36 mV
+     - 14.3 to 28.5 mV
+     - 19.1 and 28.6 mV
+   * - 2
+     - ss_cold, 1.3 V
+     - push
+     - 30
+     - 25.5 mV
+     - 6.61 mV
+     - 5.7 to 45.4 mV
+     - 18.4 and 40.8 mV
+   * - 2
+     - ss_cold, 1.3 V
+     - pull
+     - 30
+     - 23.9 mV
+     - 5.98 mV
+     - 5.9 to 41.8 mV
+     - 18.0 and 37.2 mV
+   * - 3
+     - ss_cold, 1.3 V
+     - push
+     - 30
+     - 35.4 mV
+     - 6.59 mV
+     - 15.6 to 55.1 mV
+     - 27.8 and 50.8 mV
+   * - 3
+     - ss_cold, 1.3 V
+     - pull
+     - 30
+     - 33.7 mV
+     - 5.96 mV
+     - 15.8 to 51.5 mV
+     - 27.3 and 47.2 mV
+
+The comparator's own hysteresis (setting 0) has a sigma of 0.9 to 6.6 mV,
+most at ss_cold, against the 5 mV at 3 sigma aimed for, so the totals of
+single parts overlap between adjacent settings and no setting holds 10 to
+30 mV at 3 sigma. Some single parts read a slightly negative hysteresis,
+the extrapolation's error where a part has almost none of its own.
+
+Detection delay with mismatch
+-----------------------------
+
+``make delay3sigma`` runs the delay bench with 30 mismatch samples at
+ss_cold and 1.3 and 1.4 V, core extracted, revision eb624bc. The table
+gives the samples that finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level, side
+     - Samples
+     - Mean
+     - Sigma
+     - Mean + 3 sigma
+     - Slowest sample
+   * - 1.3 V, push
+     - 30
+     - 45.3 ns
+     - 2.31 ns
+     - 52.2 ns
+     - 50.4 ns
+   * - 1.3 V, pull
+     - 30
+     - 48.4 ns
+     - 1.89 ns
+     - 54.1 ns
+     - 52.5 ns
+   * - 1.4 V, push
+     - 28
+     - 48.1 ns
+     - 2.15 ns
+     - 54.6 ns
+     - 52.8 ns
+   * - 1.4 V, pull
+     - 28
+     - 48.7 ns
+     - 2.59 ns
+     - 56.5 ns
+     - 52.9 ns
+
+Mean + 3 sigma is above the 50 ns aimed for, and single samples pass 50 ns.
+The binding row judges the nominal part, which reads 45.5 and 48.5 ns at
+1.3 V.

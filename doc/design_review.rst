@@ -262,7 +262,7 @@ from their schematics.
      - The tail is nine separate units of the reference's own geometry.
        A larger reference was tried and slowed the wake-up of IB (151 to
        210 ns for three units), so it stays one unit.
-     - ``make delay3sigma`` was stopped after 10 samples at ss_cold and 1.3 V for CPU: push 44.7 ns mean, sigma 2.9 ns, pull 48.3 ns mean, sigma 1.7 ns, so mean + 3 sigma is about 53 ns against the 50 ns aim (design notes).
+     - ``make delay3sigma`` (30 samples at 1.3 V, 28 at 1.4 V, ss_cold): mean 45.3 and 48.4 ns at 1.3 V, 48.1 and 48.7 ns at 1.4 V (push and pull), mean + 3 sigma 52.2 to 56.5 ns against the 50 ns aim, slowest sample 52.9 ns (design notes).
    * - R25
      - The trip bench's ramp added about 2 mV of lag to the hysteresis, so
        the comparator barely latched at ff_hot, and 20 mV of buck ripple
@@ -311,7 +311,7 @@ from their schematics.
      - Serious, the function at the stated minimum
      - The minimum is derived again on this design for each setting
        (datasheet).
-     - Row function_short_firing: at 8.1 nF, and again at 6.8 nF, the step back after a 120 mV step down fires no source at tt, because the first step leaves 21 to 31 mV of error beyond the command. Not met on this revision. ``make shortfiring3`` was not run.
+     - Row function_short_firing: at 8.1 nF, and again at 6.8 nF, the step back after a 120 mV step down fires no source at tt, because the first step leaves 21 to 31 mV of error beyond the command. Not met on this revision. ``make shortfiring3`` (setting 3 at its minimum, 10.3 nF, revision eb624bc): 2 clean steps at every corner, up and down first.
    * - R31
      - The comparator's own hysteresis spread with a sigma of about 7 mV,
        70% of a setting step, so adjacent settings overlap.
@@ -322,7 +322,7 @@ from their schematics.
        load devices of about 16 um2, which add about 100 fF to the preamp
        nodes (design notes). The total at each setting is held by rows on
        the nominal part.
-     - ``make hysteresis`` (30 samples, 1.3 V): at setting 0 the own hysteresis spans -13.9 to 25.9 mV at mean ± 3 sigma at ss_cold and -9.5 to 12.8 mV at ff_hot; at setting 1 at ss_cold -3.9 to 35.4 mV. Settings 2 and 3 and ff_hot at settings 1 to 3 were not run to the end. Listed in signoff/pending.
+     - ``make hysteresis`` (30 samples, 1.3 V): mean ± 3 sigma of the total at ss_cold -3.9 to 35.4 mV (setting 1), 5.7 to 45.4 mV (2), 15.6 to 55.1 mV (3), and at ff_hot 0.7 to 23.4 mV (1) and 10.7 to 33.2 mV (2); setting 3 at ff_hot did not finish (design notes). Listed in signoff/pending.
    * - R32
      - The 45 ns target cannot be met by resizing.
      - Serious
