@@ -1,6 +1,5 @@
 arnbb level shifter tap step for the model
 .param level=0.9 hys=0 droop=0 master_sa=0
-.csparam vhalf={vdd/2}
 
 vdd vdd 0 {vdd}
 
@@ -39,7 +38,7 @@ xmb3 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=0.58 p
 xmb4 ibls ibls vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=0.58 ps=0.58 sa={master_sa} sb={master_sa}
 cibls ibls 0 10f
 
-* hysteresis setting 0 to 3 on HYS1 and HYS0, and both requests, low for the first point
+* hysteresis setting on HYS1 and HYS0, both requests low throughout
 vhys1 hys1 0 {vdd*floor(hys/2)}
 vhys0 hys0 0 {vdd*(hys-2*floor(hys/2))}
 vrqu rqu 0 0
