@@ -88,7 +88,7 @@ CMIN_LARGEST ?= 10.3n
 
 shortfiring3: layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt,ss_cold,ff_hot --at hys=3 --at cbuck=$(CMIN_LARGEST) \
-	  --at cmd_from=0.9 --at cmd_to=1.02,0.78 --at ripple=0 --out build/shortfiring3 -j $(JOBS)
+	  --at cmd_from=0.9 --at cmd_to=1.02,0.78 --at back=1 --at ripple=0 --out build/shortfiring3 -j $(JOBS)
 
 # level shifter threshold and comparator delay with and without the drawn diffusion lengths, outside CI
 LOD_RUNS ?= build/lod/runs

@@ -10,6 +10,7 @@ import numpy
 
 WINDOW_V = 0.1
 START_SHARE = 0.02
+SETTLE_S = 100e-9
 COLUMNS = ("time", "v(up)", "v(dn)", "v(vcmd)", "v(vsns)", "v(vdd)")
 
 
@@ -62,17 +63,31 @@ def rising_edges(signal, threshold):
     return numpy.flatnonzero(~high[:-1] & high[1:]) + 1
 
 
-def step_starts(command):
-    """Indices where the command leaves its old level by a share of its swing, and the direction."""
+def step_starts(time, command):
+    """Indices where the command leaves its present level by a share of its swing, and the direction.
+
+    The level is taken again SETTLE_S after each start, so a step back to a third level (a step
+    taken from where the output stands) is found as well as a step between two levels."""
     low, high = float(command.min()), float(command.max())
     swing = high - low
     if swing < WINDOW_V:
         raise BadWaveform(f"the command swings only {swing * 1000:.1f} mV, so it holds no step")
-    above_low = command > low + START_SHARE * swing
-    below_high = command < high - START_SHARE * swing
-    starts = [(index + 1, True) for index in numpy.flatnonzero(~above_low[:-1] & above_low[1:])]
-    starts += [(index + 1, False) for index in numpy.flatnonzero(~below_high[:-1] & below_high[1:])]
-    return sorted(starts)
+    tolerance = START_SHARE * swing
+    starts = []
+    level = float(command[0])
+    index = 1
+    while index < len(command):
+        away = numpy.flatnonzero(numpy.abs(command[index:] - level) > tolerance)
+        if not len(away):
+            break
+        index += int(away[0])
+        starts.append((index, bool(command[index] > level)))
+        settled = int(numpy.searchsorted(time, time[index] + SETTLE_S))
+        if settled >= len(command):
+            break
+        level = float(command[settled])
+        index = settled + 1
+    return starts
 
 
 def count_steps(table):
@@ -83,7 +98,7 @@ def count_steps(table):
         raise BadWaveform("the supply column is not positive")
     push_edges = rising_edges(table["v(up)"], threshold)
     pull_edges = rising_edges(table["v(dn)"], threshold)
-    starts = step_starts(command)
+    starts = step_starts(time, command)
     if not starts:
         raise BadWaveform("the command holds no step")
     steps = []

@@ -3,9 +3,17 @@ arnbb system bench
 .include buck.inc
 
 * enable, then an envelope step and back with 2 ns edges
-.param cmd_from=0.4 cmd_to=1.4
+* back=1 takes the step back from the output as it stands just before it, rather than from
+* cmd_to. After a short firing the output still rings inside the window 25 us later (Q of 10,
+* period 22.5 us at 6.8 nF), so a step back from cmd_to can stop short of the trip.
+.param cmd_from=0.4 cmd_to=1.4 back=0
 ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
-vcmd cmd_src 0 pwl(0 {cmd_from} 3u {cmd_from} 3.002u {cmd_to} 28u {cmd_to} 28.002u {cmd_from})
+vfirst first 0 pwl(0 {cmd_from} 3u {cmd_from} 3.002u {cmd_to})
+vedge edge 0 pwl(0 0 28u 0 28.002u 1)
+* the sense line tracked with 1 ns until the step back starts, then held
+bhold 0 held i = 1m*(v(vsns)-v(held))*(1-v(edge))
+chold held 0 1p
+bcmd cmd_src 0 v = v(first) + v(edge)*({back}*v(held) + {(1-back)*cmd_to} + {cmd_from-cmd_to} - v(first))
 
 * output node: source current joins at the capacitor, sense line taps it
 * The buck's switching ripple, a 5 MHz triangle of the given peak-to-peak, is added in series

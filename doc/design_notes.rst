@@ -878,14 +878,42 @@ Model against the front end
 
 Short firings on the new front end
   The row function_short_firing steps VCMD 120 mV past the window and
-  back. On this revision the step back after the step down fires no
-  source at tt, at 8.1 nF and at 6.8 nF alike: the pull firing leaves the
-  output 21 to 31 mV beyond the command 25 us later, so the step back
-  reaches about 99 mV against a trip of about 103 mV. The row passed on
-  the previous front end and is not met on this one. No fix was made in
-  this revision. At setting 3 and its minimum of 10.3 nF (``make
-  shortfiring3``, revision eb624bc) both short firings are clean at every
-  corner, with swings past zero of 1.3 to 22.4 mV.
+  back. On revision 3d09c2f the step back after the step down fired no
+  source at tt, at 8.1 nF and at 6.8 nF alike. A run at tt and 6.8 nF
+  (revision 18812ef) shows why: the command stood 6 mV above the output
+  before the step, so the step down left 114 mV of error; the pull source
+  fired 92 ns after the step and released 47 ns later, leaving the output
+  38 mV short of the command. The output then rang in the buck's LC (Q of 10,
+  period 22.5 us at 6.8 nF, decay time about 72 us) through +31 mV at
+  14 us and was still 21.7 mV short of the command when the command
+  stepped back at 28 us. The step back was therefore a 98.3 mV error,
+  inside the push trip of about 103 mV, and the macro rightly fired
+  nothing. Whether the step back fires depended on where the ring stood
+  25 us after the first firing: at 8.1 nF (period 26.8 us) it stood near
+  its first extreme at every corner; the previous front end, which
+  released later, left a smaller ring.
+
+  Cause: the bench, not the macro. A step back of a fixed 120 mV from the
+  command's old level is not a step just past the window while the
+  output still rings inside it, and the slow trim of the specification's
+  buck bench settles that ring only after about 200 us.
+
+  Fix: the system bench takes a parameter back. With back = 1 the step
+  back is taken 120 mV from the output as it stands just before it (the
+  sense line tracked with 1 ns and held from the start of the step back),
+  so each of the row's steps is just past the window whatever the ring
+  left. The first step stays as it was. The step counter
+  (``arnbb/steps.py``) now takes each step's level 100 ns after its start,
+  so a step back to a third level is found. With back = 1 at 6.8 nF
+  (revision 18812ef and the bench change) every corner gives 2 clean
+  steps, up first and down first, with swings past zero of 13.8 to
+  31.2 mV against pull and push trips near 100 mV. The rows at back = 0
+  (function, function_typical, function_min_output_cap, function_ripple)
+  run the same command as before. At setting 3 and its minimum of 10.3 nF
+  (``make shortfiring3``, revision eb624bc, step back from the command's
+  old level) both short firings were clean at every corner, with swings
+  past zero of 1.3 to 22.4 mV; the target now passes back = 1 as the row
+  does, and was not run again.
 
 Hysteresis settings with mismatch
 ---------------------------------
@@ -1052,6 +1080,29 @@ from the table were not run to the end.
      - 5.96 mV
      - 15.8 to 51.5 mV
      - 27.3 and 47.2 mV
+   * - 3
+     - ff_hot, 1.3 V
+     - push
+     - 28
+     - 32.4 mV
+     - 3.83 mV
+     - 20.9 to 43.9 mV
+     - 29.2 and 41.4 mV
+   * - 3
+     - ff_hot, 1.3 V
+     - pull
+     - 28
+     - 31.6 mV
+     - 2.41 mV
+     - 24.3 to 38.8 mV
+     - 29.3 and 38.8 mV
+
+Setting 3 at ff_hot was run to the end afterwards on revision 18812ef
+(``signoff sim sweeps/sweeps.toml trip --corner ff_hot --at hys=3 --at
+level=1.3 --samples 30``). Samples 13 and 22 gave no figure: the pull
+release on the half-rate ramp came after that ramp ended at the release
+point of the first pass, so the bench printed nothing for them (a miss
+of the bench's window, listed in signoff/pending).
 
 The comparator's own hysteresis (setting 0) has a sigma of 0.9 to 6.6 mV,
 most at ss_cold, against the 5 mV at 3 sigma aimed for, so the totals of

@@ -311,7 +311,7 @@ from their schematics.
      - Serious, the function at the stated minimum
      - The minimum is derived again on this design for each setting
        (datasheet).
-     - Row function_short_firing: at 8.1 nF, and again at 6.8 nF, the step back after a 120 mV step down fires no source at tt, because the first step leaves 21 to 31 mV of error beyond the command. Not met on this revision. ``make shortfiring3`` (setting 3 at its minimum, 10.3 nF, revision eb624bc): 2 clean steps at every corner, up and down first.
+     - Row function_short_firing at 6.8 nF, below every setting's minimum, with the step back taken 120 mV from where the output stands (design notes, short firings): 2 clean steps at every corner, up and down first (see the README for the run). ``make shortfiring3`` (setting 3 at its minimum, 10.3 nF, revision eb624bc, step back from the command's old level): 2 clean steps at every corner, up and down first.
    * - R31
      - The comparator's own hysteresis spread with a sigma of about 7 mV,
        70% of a setting step, so adjacent settings overlap.

@@ -174,3 +174,45 @@ def test_short_step_with_the_wrong_source_is_not_clean():
 def test_command_inside_the_window_fails():
     with pytest.raises(steps.BadWaveform):
         steps.count_steps(short_bench(0.9, 0.98, (), (), 0.98, 0.9))
+
+
+def back_from_output_bench(low, high, back, first_pulses, second_pulses, settled_first, settled_second):
+    """A command from low to high at 3 us and at 28 us to a third level, taken from the output."""
+    time = numpy.linspace(0, 53e-6, 5301)
+    command = numpy.where(time < 3e-6, low, numpy.where(time < 28e-6, high, back))
+    sense = numpy.where(time < 3e-6, low, numpy.where(time < 28e-6, settled_first, settled_second))
+    first = sum((pulse(time, *one) for one in first_pulses), numpy.zeros_like(time))
+    second = sum((pulse(time, *one) for one in second_pulses), numpy.zeros_like(time))
+    up, down = (first, second) if high > low else (second, first)
+    return {"time": time, "v(up)": up, "v(dn)": down, "v(vcmd)": command, "v(vsns)": sense, "v(vdd)": numpy.full_like(time, VDD)}
+
+
+def test_step_back_past_the_start_level_down_first():
+    # down from 0.9 to 0.78, the output left at 0.80, the step back to 0.92 rises past the start
+    found = steps.count_steps(back_from_output_bench(0.9, 0.78, 0.92, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 0.80, 0.91))
+    assert [step.rising for step in found] == [False, True]
+    assert [round(step.start * 1e6, 2) for step in found] == [3.0, 28.0]
+    assert (found[1].push_fires, found[1].pull_fires) == (1, 0)
+    assert [step.clean for step in found] == [True, True]
+
+
+def test_step_back_short_of_the_start_level_up_first():
+    # up from 0.9 to 1.02, the output left at 1.00, the step back to 0.88 falls below the start
+    found = steps.count_steps(back_from_output_bench(0.9, 1.02, 0.88, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 1.00, 0.89))
+    assert [step.rising for step in found] == [True, False]
+    assert (found[1].push_fires, found[1].pull_fires) == (0, 1)
+    assert [step.clean for step in found] == [True, True]
+
+
+def test_step_back_with_the_wrong_source_is_not_clean():
+    found = steps.count_steps(back_from_output_bench(0.9, 0.78, 0.92, ((3.05e-6, 3.1e-6),), (), 0.80, 0.80))
+    assert (found[1].push_fires, found[1].pull_fires) == (0, 0)
+    assert [step.clean for step in found] == [True, False]
+
+
+def test_a_small_move_of_the_command_is_no_step():
+    # a 2 mV glitch on a 120 mV swing stays below the 2% share
+    time = numpy.linspace(0, 53e-6, 5301)
+    command = numpy.where((time >= 3e-6) & (time < 28e-6), 1.02, 0.9) + numpy.where((time >= 10e-6) & (time < 10.1e-6), 0.002, 0.0)
+    starts = steps.step_starts(time, command)
+    assert [(round(time[index] * 1e6, 2), rising) for index, rising in starts] == [(3.0, True), (28.0, False)]
