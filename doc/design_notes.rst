@@ -905,7 +905,8 @@ Short firings on the new front end
   left. The first step stays as it was. The step counter
   (``arnbb/steps.py``) now takes each step's level 100 ns after its start,
   so a step back to a third level is found. With back = 1 at 6.8 nF
-  (revision 18812ef and the bench change) every corner gives 2 clean
+  (runs on revision 18812ef with the bench change, and ``.ci/run`` on
+  revision 4093791) every corner gives 2 clean
   steps, up first and down first, with swings past zero of 13.8 to
   31.2 mV against pull and push trips near 100 mV. The rows at back = 0
   (function, function_typical, function_min_output_cap, function_ripple)

@@ -140,10 +140,12 @@ def test_swing_is_unknown_without_a_firing():
     assert numpy.isnan(found[0].swing_past)
 
 
-def short_bench(low, high, first_pulses, second_pulses, settled_first, settled_second):
-    """A command from low to high at 3 us and back at 28 us, with the sources that fired."""
+def short_bench(low, high, first_pulses, second_pulses, settled_first, settled_second, back=None):
+    """A command from low to high at 3 us and back at 28 us, with the sources that fired.
+
+    back, if given, is the level of the step back (a step taken from where the output stands)."""
     time = numpy.linspace(0, 53e-6, 5301)
-    command = numpy.where((time >= 3e-6) & (time < 28e-6), high, low)
+    command = numpy.where(time < 3e-6, low, numpy.where(time < 28e-6, high, low if back is None else back))
     sense = numpy.where(time < 3e-6, low, numpy.where(time < 28e-6, settled_first, settled_second))
     first = sum((pulse(time, *one) for one in first_pulses), numpy.zeros_like(time))
     second = sum((pulse(time, *one) for one in second_pulses), numpy.zeros_like(time))
@@ -176,20 +178,9 @@ def test_command_inside_the_window_fails():
         steps.count_steps(short_bench(0.9, 0.98, (), (), 0.98, 0.9))
 
 
-def back_from_output_bench(low, high, back, first_pulses, second_pulses, settled_first, settled_second):
-    """A command from low to high at 3 us and at 28 us to a third level, taken from the output."""
-    time = numpy.linspace(0, 53e-6, 5301)
-    command = numpy.where(time < 3e-6, low, numpy.where(time < 28e-6, high, back))
-    sense = numpy.where(time < 3e-6, low, numpy.where(time < 28e-6, settled_first, settled_second))
-    first = sum((pulse(time, *one) for one in first_pulses), numpy.zeros_like(time))
-    second = sum((pulse(time, *one) for one in second_pulses), numpy.zeros_like(time))
-    up, down = (first, second) if high > low else (second, first)
-    return {"time": time, "v(up)": up, "v(dn)": down, "v(vcmd)": command, "v(vsns)": sense, "v(vdd)": numpy.full_like(time, VDD)}
-
-
 def test_step_back_past_the_start_level_down_first():
     # down from 0.9 to 0.78, the output left at 0.80, the step back to 0.92 rises past the start
-    found = steps.count_steps(back_from_output_bench(0.9, 0.78, 0.92, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 0.80, 0.91))
+    found = steps.count_steps(short_bench(0.9, 0.78, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 0.80, 0.91, back=0.92))
     assert [step.rising for step in found] == [False, True]
     assert [round(step.start * 1e6, 2) for step in found] == [3.0, 28.0]
     assert (found[1].push_fires, found[1].pull_fires) == (1, 0)
@@ -198,14 +189,14 @@ def test_step_back_past_the_start_level_down_first():
 
 def test_step_back_short_of_the_start_level_up_first():
     # up from 0.9 to 1.02, the output left at 1.00, the step back to 0.88 falls below the start
-    found = steps.count_steps(back_from_output_bench(0.9, 1.02, 0.88, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 1.00, 0.89))
+    found = steps.count_steps(short_bench(0.9, 1.02, ((3.05e-6, 3.1e-6),), ((28.05e-6, 28.1e-6),), 1.00, 0.89, back=0.88))
     assert [step.rising for step in found] == [True, False]
     assert (found[1].push_fires, found[1].pull_fires) == (0, 1)
     assert [step.clean for step in found] == [True, True]
 
 
 def test_step_back_with_the_wrong_source_is_not_clean():
-    found = steps.count_steps(back_from_output_bench(0.9, 0.78, 0.92, ((3.05e-6, 3.1e-6),), (), 0.80, 0.80))
+    found = steps.count_steps(short_bench(0.9, 0.78, ((3.05e-6, 3.1e-6),), (), 0.80, 0.80, back=0.92))
     assert (found[1].push_fires, found[1].pull_fires) == (0, 0)
     assert [step.clean for step in found] == [True, False]
 
