@@ -384,19 +384,18 @@ Crossed corners
 ---------------
 
 ``make crossings`` runs each block's shortest bench once at the crossings
-that the ranges allow (revision 66a299f, extracted core, outside CI), on
-the previous front end. It was not run on this revision. No figure that a
-row judged left its limit.
+that the ranges allow (revision 538c6ac, the circuits of revision 4093791,
+extracted core, outside CI). No figure that a row judges left its limit.
 
 =====================================================  ==========  ==============  ===============  ===============  ==============
 Crossing                                               Start-up    Threshold (mV)  Comparator (ns)  Source (mA)      Sink (mA)
 =====================================================  ==========  ==============  ===============  ===============  ==============
-ss, 85 C, 1.62 V                                       0.9998      103.8           35.3 to 36.1     8.66 to 8.67     9.25 to 9.26
-ff, -40 C, 1.98 V                                      0.9998      95.8            28.7 to 29.6     11.12 to 11.24   10.75 to 10.78
-ff, 85 C, 1.62 V                                       0.9997      101.5           28.4 to 29.1     10.70 to 10.96   10.87 to 10.92
-ss, -40 C, 1.98 V                                      0.9998      97.8            35.0 to 36.0     8.64 to 8.72     8.76 to 9.28
-ss, -40 C, 1.62 V, resistors and capacitors low        0.9998      95.1            35.9 to 39.0     11.61 to 11.74   12.24 to 12.33
-ff, 85 C, 1.98 V, resistors and capacitors high        0.9997      104.5           28.4 to 28.9     8.36 to 8.46     8.19 to 8.27
+ss, 85 C, 1.62 V                                       0.9998      106.6           34.4 to 35.1     8.72 to 9.28     9.25 to 9.26
+ff, -40 C, 1.98 V                                      0.9998      96.1            26.2 to 27.1     11.15 to 11.28   10.75 to 10.78
+ff, 85 C, 1.62 V                                       0.9997      103.5           27.1 to 27.8     10.99 to 11.00   10.88 to 10.93
+ss, -40 C, 1.98 V                                      0.9998      98.9            32.8 to 33.7     8.83 to 8.91     8.75 to 9.28
+ss, -40 C, 1.62 V, resistors and capacitors low        0.9998      95.4            33.3 to 36.7     11.79 to 12.05   12.24 to 12.33
+ff, 85 C, 1.98 V, resistors and capacitors high        0.9997      107.2           27.2 to 27.7     8.42 to 8.53     8.19 to 8.28
 =====================================================  ==========  ==============  ===============  ===============  ==============
 
 Start-up is the bias alone, the threshold the level shifter alone at

@@ -352,11 +352,12 @@ comparator extracted and the driver and sources from their schematics. The
 supply and temperature crossings move the locked ss_cold and ff_hot corners
 with ``--at``, and the passive crossings use the corners ss_rlow and
 ff_rhigh of ``crossings/crossings.toml``, which CI does not run. The table
-below is from that target on revision 66a299f. The start-up figure is the
-bias alone, the thresholds are the level shifter alone at level 0.9 V (no
-mismatch), the delay is the comparator alone at levels 0.5 and 1.3 V, and
-the currents are the drive bench (driver and sources in the whole macro)
-at 0.5 and 1.3 V out, settled and over the first 100 ns.
+below is from that target on revision 538c6ac (the circuits of revision
+4093791, hysteresis setting 0). The start-up figure is the bias alone, the
+thresholds are the level shifter alone at level 0.9 V (no mismatch, push
+and pull within 0.01 mV), the delay is the comparator alone at levels 0.5
+and 1.3 V, and the currents are the drive bench (driver and sources in the
+whole macro) at 0.5 and 1.3 V out, settled and over the first 100 ns.
 
 .. list-table::
    :header-rows: 1
@@ -370,46 +371,46 @@ at 0.5 and 1.3 V out, settled and over the first 100 ns.
      - First 100 ns, source and sink (mA)
    * - ss, 85 C, 1.62 V
      - 0.9998
-     - 103.8
-     - 35.3 to 36.1
-     - 8.66 to 8.67
+     - 106.6
+     - 34.4 to 35.1
+     - 8.72 to 9.28
      - 9.25 to 9.26
-     - 8.9 to 10.5
+     - 9.7 to 11.6
    * - ff, -40 C, 1.98 V
      - 0.9998
-     - 95.8
-     - 28.7 to 29.6
-     - 11.12 to 11.24
+     - 96.1
+     - 26.2 to 27.1
+     - 11.15 to 11.28
      - 10.75 to 10.78
-     - 10.4 to 14.7
+     - 10.4 to 15.8
    * - ff, 85 C, 1.62 V
      - 0.9997
-     - 101.5
-     - 28.4 to 29.1
-     - 10.70 to 10.96
-     - 10.87 to 10.92
-     - 11.1 to 13.9
+     - 103.5
+     - 27.1 to 27.8
+     - 10.99 to 11.00
+     - 10.88 to 10.93
+     - 11.7 to 14.6
    * - ss, -40 C, 1.98 V
      - 0.9998
-     - 97.8
-     - 35.0 to 36.0
-     - 8.64 to 8.72
-     - 8.76 to 9.28
-     - 7.0 to 9.0
+     - 98.9
+     - 32.8 to 33.7
+     - 8.83 to 8.91
+     - 8.75 to 9.28
+     - 7.0 to 11.2
    * - ss, -40 C, 1.62 V, resistors and capacitors low
      - 0.9998
-     - 95.1
-     - 35.9 to 39.0
-     - 11.61 to 11.74
+     - 95.4
+     - 33.3 to 36.7
+     - 11.79 to 12.05
      - 12.24 to 12.33
-     - 11.4 to 14.5
+     - 12.0 to 15.1
    * - ff, 85 C, 1.98 V, resistors and capacitors high
      - 0.9997
-     - 104.5
-     - 28.4 to 28.9
-     - 8.36 to 8.46
-     - 8.19 to 8.27
-     - 7.2 to 10.0
+     - 107.2
+     - 27.2 to 27.7
+     - 8.42 to 8.53
+     - 8.19 to 8.28
+     - 7.2 to 11.4
 
 Every block keeps working at every crossing, and every figure that a row
 judges stays inside its limit: start-up 0.95 to 1.05, thresholds 70 to
@@ -417,8 +418,11 @@ judges stays inside its limit: start-up 0.95 to 1.05, thresholds 70 to
 current, 12.33 mA (sink at ss with low resistors), is closest to its limit,
 because VREF over the low resistor at -40 C is about 21% above nominal. No
 row was added for the crossings. The first 100 ns are not judged by a row:
-the fast crossings surge to 14.7 mA, and at ss, -40 C, 1.98 V the sink
-starts at 7.0 mA and reaches its settled 8.76 mA only after about 1 us.
+the fast crossings surge to 15.8 mA, and at ss, -40 C, 1.98 V the sink
+starts at 7.0 mA and reaches its settled 8.75 mA only after about 1 us.
+On the previous front end (revision 66a299f) the same target gave
+thresholds up to 2.8 mV lower, comparator delays 0.9 to 2.6 ns longer and
+settled currents within 0.61 mA of these.
 
 Trip point, 300 samples
 -----------------------
@@ -464,6 +468,46 @@ at this corner and level, within the scatter of a 30-sample estimate. The
 hysteresis of single parts spreads from 2 to 41 mV, because the
 cross-coupled load devices that set it are small, so a part near the low
 end releases almost where it trips.
+
+On this front end (revision 538c6ac, the circuits of revision 4093791,
+core extracted, hysteresis setting 0) the target ran at level 0.5 V
+(``TRIP_LEVELS=0.5``, about 24 minutes on eight cores), and every one of
+the 300 samples gave its figures. Level 1.3 V was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt, level 0.5 V, 300 samples
+     - Mean
+     - Sigma
+     - Mean ± 3 sigma
+     - Lowest and highest sample
+   * - Push trip point
+     - 102.8 mV
+     - 6.15 mV
+     - 84.4 to 121.3 mV
+     - 86.6 and 122.8 mV
+   * - Pull trip point
+     - 102.4 mV
+     - 5.66 mV
+     - 85.4 to 119.3 mV
+     - 84.9 and 117.2 mV
+   * - Push hysteresis
+     - 2.9 mV
+     - 4.96 mV
+     -
+     - -2.4 and 24.8 mV
+   * - Pull hysteresis
+     - 3.3 mV
+     - 5.16 mV
+     -
+     - -2.0 and 23.5 mV
+
+Both trip rows hold at level 0.5 V with 300 samples, with 8.7 mV to spare
+at the high end (push) and 14.4 mV at the low end. The 30-sample run of
+``.ci/run`` on revision 4093791 at this corner and level read 85.6 to
+119.7 mV (push) and 82.7 to 122.1 mV (pull), so its pull spread was about
+2.8 mV wider at each end than the 300 samples show.
 
 Behavioural model
 -----------------
@@ -913,8 +957,9 @@ Short firings on the new front end
   run the same command as before. At setting 3 and its minimum of 10.3 nF
   (``make shortfiring3``, revision eb624bc, step back from the command's
   old level) both short firings were clean at every corner, with swings
-  past zero of 1.3 to 22.4 mV; the target now passes back = 1 as the row
-  does, and was not run again.
+  past zero of 1.3 to 22.4 mV. The target now passes back = 1 as the row
+  does, and on revision 538c6ac it gave 2 clean steps at every corner, up
+  and down first, with swings past zero of 2.9 to 21.5 mV.
 
 Hysteresis settings with mismatch
 ---------------------------------

@@ -86,7 +86,7 @@ from their schematics.
      - Design sigma held near 6 mV at the input. With the core drawn the
        push side reads 6.6 to 7.3 mV and the pull side 4.9 to 5.7 mV.
      - Trip bench, 30 samples, every corner and both levels: mean ± 3
-       sigma within 73.3 to 127.5 mV (push) and 77.2 to 126.2 mV (pull). ``make trip300`` at tt: 81.9 to 122.6 mV (push) and 82.1 to 122.9 mV (pull) at level 1.3 V; level 0.5 V was not run (design
+       sigma within 73.3 to 127.5 mV (push) and 77.2 to 126.2 mV (pull). ``make trip300`` at tt: 81.9 to 122.6 mV (push) and 82.1 to 122.9 mV (pull) at level 1.3 V (revision fdc5ce6), and on this front end 84.4 to 121.3 mV (push) and 85.4 to 119.3 mV (pull) at level 0.5 V (revision 538c6ac, design
        notes).
    * - R7
      - At a 0.10 V tap in ss_cold the PMOS input is in triode, and a
@@ -311,7 +311,7 @@ from their schematics.
      - Serious, the function at the stated minimum
      - The minimum is derived again on this design for each setting
        (datasheet).
-     - Row function_short_firing at 6.8 nF, below every setting's minimum, with the step back taken 120 mV from where the output stands (design notes, short firings): 2 clean steps at every corner, up and down first (see the README for the run). ``make shortfiring3`` (setting 3 at its minimum, 10.3 nF, revision eb624bc, step back from the command's old level): 2 clean steps at every corner, up and down first.
+     - Row function_short_firing at 6.8 nF, below every setting's minimum, with the step back taken 120 mV from where the output stands (design notes, short firings): 2 clean steps at every corner, up and down first (see the README for the run). ``make shortfiring3`` (setting 3 at its minimum, 10.3 nF, step back from where the output stands, revision 538c6ac): 2 clean steps at every corner, up and down first.
    * - R31
      - The comparator's own hysteresis spread with a sigma of about 7 mV,
        70% of a setting step, so adjacent settings overlap.
