@@ -242,7 +242,6 @@ def test_unknown_loop_fails(capsys):
     assert "no loop named" in capsys.readouterr().err
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_ideal_loop(tmp_path):
     print("Tian's probes in ngspice on a loop with a known gain")
     shutil.copy(CASES / "loop_ideal.sp", tmp_path / "loop_ideal.sp")

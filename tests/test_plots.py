@@ -235,7 +235,6 @@ def png_size(path):
 
 
 def test_every_plot_draws(tmp_path):
-    pytest.importorskip("matplotlib")
     corners = ("tt", "ss_cold", "ff_hot")
     (tmp_path / "ss_cold").mkdir()
     drawings = {
@@ -251,7 +250,6 @@ def test_every_plot_draws(tmp_path):
 
 
 def test_trip_plot_draws(tmp_path):
-    pytest.importorskip("matplotlib")
     picture = tmp_path / "trip.png"
     plots.trip_plot(trip_run(tmp_path / "trip"), picture, samples=3)
     assert png_size(picture) == (630, 360)
