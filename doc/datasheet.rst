@@ -192,7 +192,9 @@ Each row of the specification, with its worst figure over the corners tt
 and ff_hot (ff, 1.98 V, 85 C, low) and its margin, at setting 0 unless a
 row names another. Every figure comes from ``make test`` (``signoff run
 signoff/arnbb.toml`` and the drawn cells' own configurations), run by
-``.ci/run`` on a clean clone of revision 4093791 (exit 0). Only the
+``.ci/run`` on a clean clone of revision 4093791 (exit 0), and again on
+revision 13efbd5, with the same circuits and benches and the same
+figures. Only the
 setting 1 push hysteresis at ff_hot missed its limit, and it stands in
 ``signoff/pending``.
 
@@ -490,6 +492,53 @@ The plan, the first circuits, the drawn core and the changed plan were
 reviewed case by case, and ``design_review.rst`` keeps the result as a
 table (R1 to R33). Each row names the failing case, its severity, the fix,
 and the run that covers it with its present result.
+
+The cases of the last two reviews, R22 to R33, with their present results
+(``.ci/run`` on revision 13efbd5 unless another run is named):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Finding
+     - Present result
+   * - R22
+     - The kit's diffusion-length stress model moved the window from 100.9 to 35.5 mV with the geometry as first drawn
+     - Each ratioed family has one unit geometry between dummies, and every drawn device carries its sa and sb; ``make lod`` moves the threshold by 0.03 to 0.04 mV and the delay by 0.26 to 0.68 ns. No extracted run sees the stress model (a 'tool:' row, open)
+   * - R23
+     - The delay bench read the trip 3 mV late on a ramp and its edges on a 1 ns step
+     - Trip from two slow ramps, edges on 0.1 ns or finer: push 45.5 and pull 48.5 ns at 0.5 and 1.3 V, 48.3 and 49.1 ns at 1.4 V (ss_cold); the 45 ns aim is missed (open)
+   * - R24
+     - No run put mismatch on the delay
+     - ``make delay3sigma`` at ss_cold: mean + 3 sigma 52.2 to 56.5 ns against the 50 ns aim (open)
+   * - R25
+     - The ramp added about 2 mV of hysteresis, and 20 mV of ripple fired the push source two or three times
+     - Steered segments: 9.94 to 14.73, 20.17 to 23.57 and 30.43 to 33.23 mV at settings 1 to 3 (setting 1 push at ff_hot and 1.3 V missed, open); ripple row 2 clean steps at every corner
+   * - R26
+     - The window follows the VDD difference between the bias and the level shifter
+     - -1.34 and -1.18 mV per mV at tt and ff_hot (shift bench, 0.3  Ohm strap at 16 mA); the star supply comes with the top cell
+   * - R27
+     - Two plot tests skipped for want of matplotlib
+     - ``.ci/run`` installs matplotlib, and a test fails, never skips, when a tool or package is missing
+   * - R28
+     - The 5 MHz envelope record was three edges on the model
+     - Not built (open)
+   * - R29
+     - Steering from the raw comparator output would latch a wake-up glitch
+     - Steering follows the driver's request; no misfire in 30 samples at setting 3, ss_cold
+   * - R30
+     - The minimum output capacitance ignored the hysteresis
+     - 8.2, 8.8, 9.5 and 10.3 nF at settings 0 to 3; short firings at 6.8 nF and at setting 3 at 10.3 nF (``make shortfiring3``): 2 clean steps at every corner
+   * - R31
+     - The comparator's own hysteresis spread by about 7 mV sigma
+     - 2.3 to 6.0 mV at tt and ss_cold, about zero at ff_hot, sigma 0.9 to 6.6 mV (``make hysteresis``); the ±5 mV at 3 sigma is missed (open)
+   * - R32
+     - The 45 ns aim cannot be met by resizing
+     - Comparator redrawn as one family of units; nine attempts recorded, best 48.3 and 49.1 ns at 1.4 V (open)
+   * - R33
+     - The CI time left out the new runs
+     - 1697 s on a clean clone of revision 13efbd5 here; the CI on record for the previous hand-in printed 3478 s (open)
 
 Known limits
 ------------

@@ -678,6 +678,19 @@ System bench step limit
   and from 25.7 to 34.6 mV on the step down (same netlist, same corner),
   so the bench keeps its 2 ns limit and its CPU time.
 
+  Halving that limit to 1 ns (``tran 1n 53u 0 1n``, every system row at
+  the three corners, core extracted, ``signoff sim`` on revision 3aafb2c)
+  left the clean steps at 2 in all 15 runs, against the 2 ns runs of
+  ``.ci/run`` on revision 13efbd5. The swing past zero error moved by
+  2.0 mV or less in 13 runs, and by 7.3 mV on the step up at ff_hot and
+  5.6 nF (55.5 to 62.8 mV) and 5.9 mV on the step down at ff_hot with the
+  ripple (67.4 to 73.3 mV). At ss_cold and 4.7 nF, where the minimum
+  output capacitance takes its release delay, it moved from 49.7 to
+  50.8 mV (up) and from 62.8 to 63.2 mV (down). A 1 ns run takes 330 to
+  440 s, a 2 ns run 170 to 206 s. At 5 ns the step down at ff_hot moved
+  from 77.4 to 53.8 mV, and at 10 ns the ff_hot step up gave one clean
+  step in place of two, so the 2 ns limit stays.
+
 Default setting and the buck bench
   With the benches at setting 1, the buck bench at its 4.7 nF fired the
   pull source twice on the step down at ff_hot (system bench, core

@@ -322,7 +322,7 @@ from their schematics.
        load devices of about 16 um2, which add about 100 fF to the preamp
        nodes (design notes). The total at each setting is held by rows on
        the nominal part.
-     - ``make hysteresis`` (30 samples, 1.3 V): mean ± 3 sigma of the total at ss_cold -3.9 to 35.4 mV (setting 1), 5.7 to 45.4 mV (2), 15.6 to 55.1 mV (3), and at ff_hot 0.7 to 23.4 mV (1) and 10.7 to 33.2 mV (2); setting 3 at ff_hot did not finish (design notes). Listed in signoff/pending.
+     - ``make hysteresis`` (30 samples, 1.3 V): mean ± 3 sigma of the total at ss_cold -3.9 to 35.4 mV (setting 1), 5.7 to 45.4 mV (2), 15.6 to 55.1 mV (3), and at ff_hot 0.7 to 23.4 mV (1), 10.7 to 33.2 mV (2) and, from 28 of 30 samples, 20.9 to 43.9 mV push and 24.3 to 38.8 mV pull (3); the other two gave no figure (design notes). Listed in signoff/pending.
    * - R32
      - The 45 ns target cannot be met by resizing.
      - Serious
@@ -334,10 +334,10 @@ from their schematics.
      - The CI aims left out the new runs, and a DC sweep that starts in
        the hysteresis band can return either state.
      - Serious for the CI aim
-     - The trip bench reads two slow ramps (about 17 s a run on the schematic, 25 to 30 s extracted). DC
+     - The trip bench reads two slow ramps (about 17 s a run on the schematic, 20 to 30 s extracted). DC
        sweeps were dropped, because under the sign-off's settings the
        whole macro and even the comparator alone fell back to gmin
        stepping or a transient operating point at many points. The
        per-setting mismatch, the 3 sigma delay and the largest setting's
        short firing are make targets.
-     - CI wall time: 3836 s on revision 3d09c2f, with 30-sample sweeps running beside it at lower priority. Listed in signoff/pending.
+     - CI wall time: 1697 s on a clean clone of revision 13efbd5 here (8 cores, nothing else running), within the 30 minutes; the CI on record for the previous hand-in printed 3478 s. Listed in signoff/pending.

@@ -17,7 +17,7 @@ Both inputs are divided by three in matched res_high_po dividers. PMOS shift sou
 
 ## Results
 
-The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `.ci/run` on a clean clone of revision 4093791 with an empty HOME (`signoff run` on `signoff/arnbb.toml` and on the three cells' own configurations, exit 0, 3733 s), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 0 unless a row names another. The worst figure over corners and bench parameters is given, with its margin to the limit. The only row missed is the setting 1 push hysteresis at ff_hot, which stands in `signoff/pending` with the other open items (see the end of this section).
+The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `.ci/run` on a clean clone of revision 4093791 with an empty HOME (`signoff run` on `signoff/arnbb.toml` and on the three cells' own configurations, exit 0, 3733 s). The same run on revision 13efbd5, whose circuits and benches are those of 4093791, gave the same figures in 1697 s, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 0 unless a row names another. The worst figure over corners and bench parameters is given, with its margin to the limit. The only row missed is the setting 1 push hysteresis at ff_hot, which stands in `signoff/pending` with the other open items (see the end of this section).
 
 ![The drawn core: bias (left), level shifter (middle) and comparator (right)](doc/layout.png)
 
@@ -51,6 +51,25 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Stretch: hysteresis at setting 0 | 10 to 30 mV | -0.1 to 4.1 mV (missed) | | ff_hot, 1.3 V | extracted core |
 
 In that run every row met its limit except the setting 1 push hysteresis, 9.94 mV at ff_hot and 1.3 V against 10 to 20 mV, because the comparator's own hysteresis is about zero at ff_hot. The short firings take their step back 120 mV from where the output stands. A step back to the command's old level came, after a short firing, while the output still rang 21 to 31 mV short of the command in the buck's LC, so it was an error of about 99 mV and no source fired (design notes, short firings). The detection delay holds the 50 ns limit but not the 10% margin aimed for (48.5 ns pull at 1.3 V and 49.1 ns at 1.4 V, ss_cold), and the stretch rows are missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
+
+### Review of the drawn core and the changed plan (R22 to R33)
+
+`doc/design_review.rst` keeps every review case with its fix and the run that covers it. The cases of the last two reviews and their present results, from the run above unless another is named:
+
+| Case | Finding | Present result |
+|---|---|---|
+| R22 | The kit's diffusion-length stress model moved the window from 100.9 to 35.5 mV with the geometry as first drawn | Each ratioed family has one unit geometry between dummies, and every drawn device carries its sa and sb; `make lod` moves the threshold by 0.03 to 0.04 mV and the delay by 0.26 to 0.68 ns. No extracted run sees the stress model (a 'tool:' row, open) |
+| R23 | The delay bench read the trip 3 mV late on a ramp and its edges on a 1 ns step | Trip from two slow ramps, edges on 0.1 ns or finer: push 45.5 and pull 48.5 ns at 0.5 and 1.3 V, 48.3 and 49.1 ns at 1.4 V (ss_cold); the 45 ns aim is missed (open) |
+| R24 | No run put mismatch on the delay | `make delay3sigma` at ss_cold: mean + 3σ 52.2 to 56.5 ns against the 50 ns aim (open) |
+| R25 | The ramp added about 2 mV of hysteresis, and 20 mV of ripple fired the push source two or three times | Steered segments: 9.94 to 14.73, 20.17 to 23.57 and 30.43 to 33.23 mV at settings 1 to 3 (setting 1 push at ff_hot and 1.3 V missed, open); ripple row 2 clean steps at every corner |
+| R26 | The window follows the VDD difference between the bias and the level shifter | -1.34 and -1.18 mV per mV at tt and ff_hot (shift bench, 0.3 Ω strap at 16 mA); the star supply comes with the top cell |
+| R27 | Two plot tests skipped for want of matplotlib | `.ci/run` installs matplotlib, and a test fails, never skips, when a tool or package is missing |
+| R28 | The 5 MHz envelope record was three edges on the model | Not built (open) |
+| R29 | Steering from the raw comparator output would latch a wake-up glitch | Steering follows the driver's request; no misfire in 30 samples at setting 3, ss_cold |
+| R30 | The minimum output capacitance ignored the hysteresis | 8.2, 8.8, 9.5 and 10.3 nF at settings 0 to 3; short firings at 6.8 nF and at setting 3 at 10.3 nF (`make shortfiring3`): 2 clean steps at every corner |
+| R31 | The comparator's own hysteresis spread by about 7 mV sigma | 2.3 to 6.0 mV at tt and ss_cold, about zero at ff_hot, sigma 0.9 to 6.6 mV (`make hysteresis`); the ±5 mV at 3σ is missed (open) |
+| R32 | The 45 ns aim cannot be met by resizing | Comparator redrawn as one family of units; nine attempts recorded, best 48.3 and 49.1 ns at 1.4 V (open) |
+| R33 | The CI time left out the new runs | 1697 s on a clean clone of revision 13efbd5 here; the CI on record for the previous hand-in printed 3478 s (open) |
 
 ## Quick start
 
@@ -87,10 +106,10 @@ The minimum output capacitance keeps a source from carrying the output to the op
 | OpenVAF | compiles `model/arnbb.va` for ngspice's OSDI loader (`make model`) |
 | Magic, Netgen, KLayout | the drawn core (`make layout`), and the DRC, LVS and extraction that `signoff` runs |
 | Python 3 with numpy and pytest | step counting, the loop bench, the model bench and the tests |
-| matplotlib, and KLayout's Python module (`$PYTHON_EXE`) | `make plots` only |
+| matplotlib, and KLayout's Python module (`$PYTHON_EXE`) | `make plots`, and the plot tests (matplotlib) |
 | make | the commands above |
 
-`.ci/run` installs make, numpy and pytest, checks that the tools above are on the path, runs `make test`, and prints `signoff/pending` and its wall time.
+`.ci/run` installs make, numpy, pytest and matplotlib, checks that the tools above are on the path, runs `make test`, and prints `signoff/pending` and its wall time.
 
 ## Files
 
@@ -104,6 +123,6 @@ The minimum output capacitance keeps a source from carrying the output to the op
 | `signoff/` | `arnbb.toml` (the whole macro) and `bias.toml`, `level_shift.toml`, `comparator.toml` (the drawn cells), the locked limits (also those of the driver, the sources and the top cell, which are not drawn yet), and `pending` |
 | `crossings/` | the configuration of the crossed corners that `make crossings` runs, outside CI |
 | `sweeps/` | the configuration of the mismatch sweeps that `make hysteresis` and `make delay3sigma` run, outside CI |
-| `runs/` | the record of the attempts at the detection delay margin |
+| `runs/` | the records of the attempts at the detection delay margin and at the comparator's own hysteresis |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | pytest tests and their inputs, and the planted faults under `tests/faults/` |
