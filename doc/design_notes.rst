@@ -658,9 +658,11 @@ DC sweeps of the whole macro
   point in a sweep, so ngspice fell back to a transient operating point
   at about one point in twenty at tt, which took 12 minutes for one run
   and can settle a latch on either side. The comparator alone has no
-  such loops, so the model bench finds its trip and release with DC
+  such loops, so the model bench first found its trip and release with DC
   sweeps that start outside the hysteresis band and are checked at their
-  first point, and it stops if any operating point fell back.
+  first point. Under the sign-off's ngspice settings those sweeps fell
+  back to gmin stepping too, and the model bench now reads both points on
+  two slow ramps, as the trip bench does (Comparator, second cut).
 
 Edges read on a coarse step
   The delay bench read the flag edge on a 1 ns step. A step limit of
