@@ -517,7 +517,7 @@ The cases of the last two reviews, R22 to R33, with their present results
      - Steered segments: 9.94 to 14.73, 20.17 to 23.57 and 30.43 to 33.23 mV at settings 1 to 3 (setting 1 push at ff_hot and 1.3 V missed, open); ripple row 2 clean steps at every corner
    * - R26
      - The window follows the VDD difference between the bias and the level shifter
-     - -1.34 and -1.18 mV per mV at tt and ff_hot (shift bench, 0.3  Ohm strap at 16 mA); the star supply comes with the top cell
+     - -1.34 and -1.18 mV per mV at tt and ff_hot (shift bench, 0.3 Ohm strap at 16 mA); the star supply comes with the top cell
    * - R27
      - Two plot tests skipped for want of matplotlib
      - ``.ci/run`` installs matplotlib, and a test fails, never skips, when a tool or package is missing
