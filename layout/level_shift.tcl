@@ -132,25 +132,27 @@ hwire metal2 -14.115 [expr {$ncx - 3.3}] $ncy 0.4
 vwire metal2 -14.115 $ncy -60.0 0.4
 
 # shift segments
-# Twenty rows of six master units, push and pull rows in the order PLLP repeated, so a linear
-# gradient along the column gives both sides the same mean. Each unit is its own three-gate strip
-# with a dummy gate each side, which puts 0.29 + 1 + 0.29 = 1.58 um of diffusion on both sides of
-# the unit gate (its sa and sb). The rings of neighbouring units overlap.
+# Twenty-six rows of six master units, push and pull rows in the order LPPL repeated, with the
+# steered segments in the middle rows. A half segment is two rows in series, its upper row's
+# drain jogging up to its lower row's source. Each unit is its own three-gate strip with a dummy
+# gate each side, which puts 0.29 + 1 + 0.29 = 1.58 um of diffusion on both sides of the unit gate
+# (its sa and sb). The rings of neighbouring units overlap.
 puts "level_shift: placing the shift segments"
 set ux0 24.0
 set uy0 -49.0
 set upx 5.01
 set upy 5.31
+set xjog 51.5
 proc urow {r} { return [expr {$::uy0 + $r * $::upy}] }
 set unit [sky130::sky130_fd_pr__pfet_01v8_defaults]
 dict set unit w 4
 dict set unit l 1
 dict set unit nf 3
 dict set unit botc 0
-# row, side, segment, with the steered segments 1 to 3 in the middle rows
+# row, side, segment, with a and b the upper and lower rows of a half segment
 set rows {
-    0 P 4  1 L 4  2 L 5  3 P 5  4 P 6  5 L 6  6 L 3  7 P 2  8 P 1  9 L 1
-    10 L 2  11 P 3  12 P 7  13 L 7  14 L 8  15 P 8  16 P 9  17 L 9  18 L 10  19 P 10
+    0 L 4  1 P 4  2 P 5  3 L h2a  4 L h2b  5 P 6  6 P 7  7 L 5  8 L 3  9 P 1  10 P 2  11 L h1a  12 L h1b
+    13 P h1a  14 P h1b  15 L 2  16 L 1  17 P 3  18 P 8  19 L 6  20 L 7  21 P h2a  22 P h2b  23 L 8  24 L 9  25 P 9
 }
 foreach {r side seg} $rows {
     set y [urow $r]
@@ -173,20 +175,27 @@ foreach {r side seg} $rows {
         }
     }
 
-    # first source to the ring
+    # first source to the ring, or to the upper row's drain in a half segment's lower row
     set x0 [expr {$ux0 - 2.505}]
     rect metal1 [expr {$x0 - 0.15}] [expr {$y - 0.9}] [expr {$ux0 - 1.82}] [expr {$y - 0.6}]
-    rect viali [expr {$x0 - 0.085}] [expr {$y - 0.835}] [expr {$x0 + 0.085}] [expr {$y - 0.665}]
+    if {[string match h*b $seg]} {
+        via1 [expr {$ux0 - 2.4}] [expr {$y - 0.75}]
+        hwire metal2 [expr {$ux0 - 2.6}] [expr {$xjog + 0.2}] [expr {$y - 0.75}] 0.4
+        vwire metal2 $xjog [expr {$y - 0.75}] [expr {$y - $upy - 1.5}] 0.4
+    } else {
+        rect viali [expr {$x0 - 0.085}] [expr {$y - 0.835}] [expr {$x0 + 0.085}] [expr {$y - 0.665}]
+    }
     hwire metal2 20.4 [expr {$ux0 + 5 * $upx + 0.2}] [expr {$y + 2.15}] 0.4
 }
 
 # steering pairs
-# One two-finger switch a row: tap finger on the left, dump finger on the right, the segment
-# node between them. A push segment taps SNSU and dumps into CMDD, a pull segment the reverse.
-# The stubs run right on metal2 to the metal4 buses.
+# One two-finger switch a segment, on its lower row: tap finger on the left, dump finger on the
+# right, the segment node between them. A push segment taps SNSU and dumps into CMDD, a pull
+# segment the reverse. The stubs run right on metal2 to the metal4 buses.
 puts "level_shift: placing the steering pairs"
 set xs 54.5
-set bus {SNSU 57.5 CMDD 58.4 VSS 59.3 VDD 60.2 ku0 61.1 gu0 62.0 ku1 62.9 gu1 63.8 kd0 64.7 gd0 65.6 kd1 66.5 gd1 67.4}
+set bus {SNSU 57.5 CMDD 58.4 VSS 59.3 VDD 60.2 ku0 61.1 gu0 62.0 ku1 62.9 gu1 63.8 kd0 64.7 gd0 65.6 kd1 66.5 gd1 67.4
+    kuh 68.3 guh 69.2 kdh 70.1 gdh 71.0}
 proc tobus {x y net} {
     set bx [dict get $::bus $net]
     hwire metal2 $x [expr {$bx + 0.2}] $y 0.4
@@ -199,12 +208,20 @@ dict set pair w 0.42
 dict set pair l 0.5
 dict set pair nf 2
 dict set pair botc 0
-set steer {P 1 ku0 gu0 P 2 ku1 gu1 P 3 ku1 gu1 L 1 kd0 gd0 L 2 kd1 gd1 L 3 kd1 gd1}
+set steer {P 1 ku0 gu0 P 2 ku1 gu1 P 3 ku1 gu1 P h1b kuh guh L 1 kd0 gd0 L 2 kd1 gd1 L 3 kd1 gd1 L h1b kdh gdh}
 foreach {r side seg} $rows {
     set y [urow $r]
+
+    # upper row of a half segment: drain up to the lower row
+    if {[string match h*a $seg]} {
+        rect metal1 [expr {$ux0 + 5 * $upx + 1.82}] [expr {$y - 1.65}] [expr {$xjog + 0.19}] [expr {$y - 1.35}]
+        via1 $xjog [expr {$y - 1.5}]
+        continue
+    }
+
     place sky130_fd_pr__nfet_01v8 [string tolower $side]w$seg $pair $xs $y
     set gates {VDD VSS}
-    foreach {s n k g} $steer { if {$s eq $side && $n == $seg} { set gates [list $k $g] } }
+    foreach {s n k g} $steer { if {$s eq $side && $n eq $seg} { set gates [list $k $g] } }
     set taps [expr {$side eq "P" ? {SNSU CMDD} : {CMDD SNSU}}]
 
     # segment node from the last unit
@@ -254,10 +271,14 @@ set logic {
   xpu0 pfet {w 0.42 l 0.26 nf 3} {VDD ku0 VDD gu0} {RQU HYS0 ku0} VDD
   xnu1 nfet {w 0.42 l 0.26 nf 3} {ku1 nu1 VSS gu1} {RQU HYS1 ku1} VSS
   xpu1 pfet {w 0.42 l 0.26 nf 3} {VDD ku1 VDD gu1} {RQU HYS1 ku1} VDD
+  xnuh nfet {w 0.42 l 0.26 nf 3} {guh nuh VSS kuh} {ku0 ku1 guh} VSS
+  xpuh pfet {w 0.42 l 0.26 nf 3} {VDD guh VDD kuh} {ku0 ku1 guh} VDD
   xnd0 nfet {w 0.42 l 0.26 nf 3} {kd0 nd0 VSS gd0} {RQD HYS0 kd0} VSS
   xpd0 pfet {w 0.42 l 0.26 nf 3} {VDD kd0 VDD gd0} {RQD HYS0 kd0} VDD
   xnd1 nfet {w 0.42 l 0.26 nf 3} {kd1 nd1 VSS gd1} {RQD HYS1 kd1} VSS
   xpd1 pfet {w 0.42 l 0.26 nf 3} {VDD kd1 VDD gd1} {RQD HYS1 kd1} VDD
+  xndh nfet {w 0.42 l 0.26 nf 3} {gdh ndh VSS kdh} {kd0 kd1 gdh} VSS
+  xpdh pfet {w 0.42 l 0.26 nf 3} {VDD gdh VDD kdh} {kd0 kd1 gdh} VDD
 }
 set rowx [i 22.5]
 set rowy [i -62.0]
@@ -322,8 +343,8 @@ foreach {name kind params diffs gates body} $logic {
 }
 
 # add the bus drops and the feeds from the left
-foreach net {ku0 ku1 kd0 kd1} { lappend reach(top,$net) [i [dict get $bus $net]] }
-foreach net {ku0 ku1 kd0 kd1 gu0 gu1 gd0 gd1 VDD VSS} { lappend reach(bottom,$net) [i [dict get $bus $net]] }
+foreach net {ku0 ku1 kd0 kd1 guh gdh} { lappend reach(top,$net) [i [dict get $bus $net]] }
+foreach net {ku0 ku1 kd0 kd1 gu0 gu1 gd0 gd1 guh kuh gdh kdh VDD VSS} { lappend reach(bottom,$net) [i [dict get $bus $net]] }
 set xen 19.5
 set xibls 20.6
 lappend reach(top,EN) [i $xen]
@@ -408,7 +429,7 @@ via3 $xen $yent
 # master gate trunk from the park drain up through the rows
 set yibls [expr {$track(bottom,IBLS) / 200.0}]
 via2 $xibls $yibls
-vwire metal2 $xibls $yibls [expr {[urow 19] + 2.35}] 0.4
+vwire metal2 $xibls $yibls [expr {[urow 25] + 2.35}] 0.4
 
 # VSS from the feet, and the taps up to their tracks
 hwire metal2 [expr {$ncx - 3.3}] [expr {[dict get $bus VSS] + 0.2}] $ncy 0.4
@@ -430,11 +451,11 @@ foreach {net x} $bus {
 # ports
 puts "level_shift: labelling ports"
 set ports [list \
-    VDD metal4 [dict get $bus VDD] [expr {[urow 10]}] \
+    VDD metal4 [dict get $bus VDD] [expr {[urow 12]}] \
     VSS metal2 -14.115 -80.0 \
     VCMD metal3 -15.5 [dict get $ytop VCMD] \
     VSNS metal3 -15.5 [dict get $ytop VSNS] \
-    IBLS metal2 $xibls [urow 10] \
+    IBLS metal2 $xibls [urow 12] \
     CMDU metal3 [ux 6] [dict get $ytop CMDU] \
     SNSU metal3 [ux 7] [dict get $ytop SNSU] \
     CMDD metal3 [ux 5] [dict get $ytop CMDD] \
