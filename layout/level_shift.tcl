@@ -150,9 +150,11 @@ dict set unit l 1
 dict set unit nf 3
 dict set unit botc 0
 # row, side, segment, with a and b the upper and lower rows of a half segment
+# Row 23 is an upper half row and carries no switch pair, because its pads would meet the CMDD
+# track where it crosses the SNSU bus.
 set rows {
-    0 L 4  1 P 4  2 P 5  3 L h2a  4 L h2b  5 P 6  6 P 7  7 L 5  8 L 3  9 P 1  10 P 2  11 L h1a  12 L h1b
-    13 P h1a  14 P h1b  15 L 2  16 L 1  17 P 3  18 P 8  19 L 6  20 L 7  21 P h2a  22 P h2b  23 L 8  24 L 9  25 P 9
+    0 L 4  1 P h2a  2 P h2b  3 L 5  4 L 6  5 P 4  6 P 5  7 L 7  8 L 3  9 P 1  10 P 2  11 L h1a  12 L h1b
+    13 P h1a  14 P h1b  15 L 2  16 L 1  17 P 3  18 P 6  19 L 8  20 L 9  21 P 7  22 P 8  23 L h2a  24 L h2b  25 P 9
 }
 foreach {r side seg} $rows {
     set y [urow $r]
