@@ -10,7 +10,8 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LEVELS = "level=0.5,1.3"
 BENCHES = (
-    ("signoff/level_shift.toml", "shift", ("threshold_push_mv", "threshold_pull_mv")),
+    ("signoff/level_shift.toml", "shift", ("threshold_push_mv", "threshold_pull_mv", "step_push_mv", "step_pull_mv",
+                                           "half_step_push_mv", "half_step_pull_mv")),
     ("signoff/comparator.toml", "delay", ("delay_ns",)),
 )
 
@@ -85,11 +86,11 @@ def moves(drawn, plain):
     return rows
 
 
-def worst_move(rows, suffix):
-    """The row whose move is largest in magnitude among figures ending in suffix."""
-    chosen = [row for row in rows if row[2].endswith(suffix)]
+def worst_move(rows, suffix, prefix=""):
+    """The row whose move is largest in magnitude among figures that begin with prefix and end in suffix."""
+    chosen = [row for row in rows if row[2].startswith(prefix) and row[2].endswith(suffix)]
     if not chosen:
-        raise LodError(f"no figure ends in {suffix}")
+        raise LodError(f"no figure begins with {prefix!r} and ends in {suffix}")
     return max(chosen, key=lambda row: abs(row[5]))
 
 
@@ -155,8 +156,11 @@ def main(argv):
         print(f"lod: error: {error}", file=sys.stderr)
         return 1
     print(table(rows))
-    worst = worst_move(rows["shift"], "_mv")
+    worst = worst_move(rows["shift"], "_mv", "threshold_")
     print(f"threshold_move_mv = {abs(worst[5]):.3f}")
+    for prefix in ("step_", "half_step_"):
+        step = worst_move(rows["shift"], "_mv", prefix)
+        print(f"{prefix}move_mv = {abs(step[5]):.3f}")
     delay = worst_move(rows["delay"], "_ns")
     print(f"delay_move_ns = {abs(delay[5]):.3f}")
     if abs(worst[5]) >= THRESHOLD_MOVE_MV:

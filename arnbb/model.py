@@ -138,14 +138,30 @@ def tap_lag(tap_ns, plain_ns, floor=0.1e-9):
     return max((tap_ns - plain_ns) * 1e-9, floor)
 
 
-# release step of one setting, per volt of VREF, from the shifter's threshold with the segments on and steered
-def segment_step(threshold_mv, release_mv, setting, vref):
-    if not all(math.isfinite(value) for value in (threshold_mv, release_mv, vref)) or setting <= 0 or vref <= 0:
-        raise ModelError("the release step needs finite thresholds, a setting above zero and a positive VREF")
-    step = (threshold_mv - release_mv) / 1000 / setting
-    if step <= 0:
-        raise ModelError(f"the steered release lies {release_mv - threshold_mv:.2f} mV above the threshold")
-    return step / vref
+# steered hysteresis of a setting: one full segment for HYS0, two for HYS1, one half segment for either
+def steered(step, half, setting):
+    if setting not in (0, 1, 2, 3):
+        raise ModelError(f"setting {setting!r} is not 0 to 3")
+    if not all(math.isfinite(value) for value in (step, half)):
+        raise ModelError("the steered hysteresis needs finite steps")
+    hys1, hys0 = divmod(setting, 2)
+    return step * (hys0 + 2 * hys1) + half * (hys0 or hys1)
+
+
+# full and half steps, least squares over the steered hysteresis of settings 1 to 3
+def fit_steps(hysteresis):
+    """hysteresis: {setting: threshold less release, mV} -> (step, half, worst residual), mV"""
+    if sorted(hysteresis) != [1, 2, 3]:
+        raise ModelError(f"the step fit needs settings 1, 2 and 3, not {sorted(hysteresis)}")
+    values = [hysteresis[setting] for setting in (1, 2, 3)]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ModelError("the step fit needs finite hysteresis values")
+    rows = numpy.array([[steered(1, 0, setting), steered(0, 1, setting)] for setting in (1, 2, 3)])
+    (step, half), *_ = numpy.linalg.lstsq(rows, numpy.array(values), rcond=None)
+    if not (step > 0 and half > 0):
+        raise ModelError(f"the step fit gives a full step of {step:.2f} mV and a half step of {half:.2f} mV")
+    worst = max(abs(steered(step, half, setting) - hysteresis[setting]) for setting in (1, 2, 3))
+    return float(step), float(half), float(worst)
 
 
 # settled current against output voltage, as a quadratic about 0.9 V
@@ -301,14 +317,18 @@ def characterise(bench, vref):
     parameters = {"level_low": LEVELS[0], "level_high": LEVELS[1], "window_gain": WINDOW_GAIN}
     found = {}
 
-    # shifter thresholds, steered release steps and the comparator at each level
+    # shifter thresholds, steered steps and the comparator at each level
     push_runs, pull_runs = [], []
     steps_found = {"push": [], "pull": []}
+    hysteresis_names = tuple(f"hysteresis_{side}_setting{setting}_mv" for side in ("push", "pull") for setting in (1, 2, 3))
     for tag, level in zip(("low", "high"), LEVELS):
-        shift = bench.run(f"shift_{tag}", "shift.sp", {"level": level, "hys": 3}, block=True,
-                          expect=("threshold_push_mv", "threshold_pull_mv", "release_push_mv", "release_pull_mv"))
+        shift = bench.run(f"shift_{tag}", "shift.sp", {"level": level}, block=True,
+                          expect=("threshold_push_mv", "threshold_pull_mv", *hysteresis_names))
         for side in ("push", "pull"):
-            steps_found[side].append(segment_step(shift[f"threshold_{side}_mv"], shift[f"release_{side}_mv"], 3, vref))
+            step, half, worst = fit_steps({setting: shift[f"hysteresis_{side}_setting{setting}_mv"] for setting in (1, 2, 3)})
+            steps_found[side].append((step, half))
+            print(f"model bench: level {level} V: {side} steps {step:.2f} and {half:.2f} mV, "
+                  f"worst fit error {worst:.3f} mV", flush=True)
         offset = (shift["threshold_push_mv"] + shift["threshold_pull_mv"]) / 6000
         names = ("trip_mv", "release_mv", "release_rise_ns", "release_fall_ns",
                  *(f"{side}{od}_ns" for side in ("rise", "fall") for od in OVERDRIVES))
@@ -338,8 +358,11 @@ def characterise(bench, vref):
         print(f"model bench: {side} tap lag {parameters[f'{side}_tap_tau'] * 1e9:.2f} ns beyond the plain tap", flush=True)
 
     for side in ("push", "pull"):
-        parameters[f"{side}_step_gain"] = sum(steps_found[side]) / len(steps_found[side])
-        print(f"model bench: {side} release step {parameters[f'{side}_step_gain'] * vref * 1000:.2f} mV a setting", flush=True)
+        step = sum(full for full, _ in steps_found[side]) / len(steps_found[side])
+        half = sum(half for _, half in steps_found[side]) / len(steps_found[side])
+        parameters[f"{side}_step_gain"] = step / 1000 / vref
+        parameters[f"{side}_half_gain"] = half / 1000 / vref
+        found[f"{side}_steps_mv"] = (step, half)
 
     # preamp lags, then release lags at 50 mV
     hysteresis = max(sum(found[tag]["hysteresis"] for tag in found) / len(found), 0.0)
@@ -435,6 +458,15 @@ def main(argv=None):
         error, case = delay_error_pct(transistor, fitted)
         print(f"model bench: largest delay error is {case}", flush=True)
         print(f"delay_error_pct = {error:.2f}", flush=True)
+
+        # hysteresis at setting 1, by the steering law and on the trip bench
+        trip = bench.run("trip_model", "trip.sp", {"hys": 1}, macro=model,
+                         expect=("hysteresis_push_mv", "hysteresis_pull_mv"))
+        for side in ("push", "pull"):
+            law = parameters[f"{side}_hysteresis"] * 1000 + steered(*found[f"{side}_steps_mv"], 1)
+            print(f"model bench: {side} hysteresis at setting 1: {law:.2f} mV by the law, "
+                  f"{trip[f'hysteresis_{side}_mv']:.2f} mV on the trip bench", flush=True)
+            print(f"model_hysteresis_{side}_setting1_mv = {trip[f'hysteresis_{side}_mv']:.3f}")
 
         # envelope record on the model, with and without the enhancer
         figures = {}

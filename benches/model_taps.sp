@@ -1,5 +1,5 @@
 arnbb level shifter tap step for the model
-.param level=0.9 hys=0 droop=0 master_sa=0
+.param level=0.9 hys=1 droop=0 master_sa=0
 
 vdd vdd 0 {vdd}
 

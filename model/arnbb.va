@@ -18,8 +18,10 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
   parameter real pull_offset_high = 0;                // V, pull trip offset at level_high
   parameter real push_hysteresis = 0.003 from [0:inf);  // V, comparator's own, input-referred, comparator run
   parameter real pull_hysteresis = 0.003 from [0:inf);  // V, comparator's own, input-referred, comparator run
-  parameter real push_step_gain = 0.016667 from [0:inf);  // V/V, release step per setting per volt of VREF, shift run
+  parameter real push_step_gain = 0.016667 from [0:inf);  // V/V, release step of a full segment per volt of VREF, shift run
   parameter real pull_step_gain = 0.016667 from [0:inf);  // V/V, the same for the pull side
+  parameter real push_half_gain = 0.0083333 from [0:inf);  // V/V, release step of a half segment per volt of VREF, shift run
+  parameter real pull_half_gain = 0.0083333 from [0:inf);  // V/V, the same for the pull side
 
   // lag of each moving tap beyond the plain 20 kOhm tap of the comparator runs, tap run
   parameter real push_tap_tau = 1e-9 from (0:inf);   // s, push comparator's command tap (CMDU)
@@ -68,8 +70,8 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
   parameter real flag_resistance = 1e3 from (0:inf);  // ohm, UP and DN output resistance
   parameter real fast_tau = 1e-9 from (0:inf);        // s, the interlock's closing lag
 
-  real vdd, enable, ready_state, level, share, error, setting;
-  real push_trip, pull_trip, push_state, pull_state;
+  real vdd, enable, ready_state, level, share, error, hys0, hys1, full_segments, half_segments;
+  real push_trip, pull_trip, push_state, pull_state, push_steered, pull_steered;
   real push_target, pull_target, push_tau, pull_tau;
   real push_on, pull_on, push_busy, pull_busy, push_request, pull_request;
   real push_hold_tau, pull_hold_tau, push_drive_tau, pull_drive_tau;
@@ -84,7 +86,14 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
   analog begin
     vdd = V(VDD, VSS);
     enable = decide(V(EN, VSS) - 0.5 * vdd, logic_width);
-    setting = 2 * decide(V(HYS1, VSS) - 0.5 * vdd, logic_width) + decide(V(HYS0, VSS) - 0.5 * vdd, logic_width);
+    hys0 = decide(V(HYS0, VSS) - 0.5 * vdd, logic_width);
+    hys1 = decide(V(HYS1, VSS) - 0.5 * vdd, logic_width);
+
+    // steered segments: one full for HYS0, two for HYS1, one half for either
+    full_segments = hys0 + 2 * hys1;
+    half_segments = hys0 + hys1 - hys0 * hys1;
+    push_steered = (push_step_gain * full_segments + push_half_gain * half_segments) * V(VREF, VSS);
+    pull_steered = (pull_step_gain * full_segments + pull_half_gain * half_segments) * V(VREF, VSS);
 
     // ready flag lags EN
     I(ready) <+ ddt(V(ready));
@@ -111,9 +120,9 @@ module arnbb(VDD, VSS, EN, VREF, VCMD, VSNS, IOUT, UP, DN, HYS1, HYS0);
     push_state = decide(V(pre_push), decision / push_width);
     pull_state = decide(V(pre_pull), decision / pull_width);
     push_target = enable * tanh((V(tap_push) - push_trip + push_hysteresis * push_state
-        + push_step_gain * V(VREF, VSS) * setting * V(drive_push)) / push_width) - (1 - enable);
+        + push_steered * V(drive_push)) / push_width) - (1 - enable);
     pull_target = enable * tanh((-V(tap_pull) - pull_trip + pull_hysteresis * pull_state
-        + pull_step_gain * V(VREF, VSS) * setting * V(drive_pull)) / pull_width) - (1 - enable);
+        + pull_steered * V(drive_pull)) / pull_width) - (1 - enable);
 
     // Each preamp lags toward its target with one time constant when firing and another when releasing.
     // Only the conductance switches, so the node current stays continuous.

@@ -75,6 +75,18 @@ def test_move_is_drawn_minus_plain_and_worst_in_both_orders():
     assert lod.worst_move(swapped, "_mv")[5] == pytest.approx(3.0)
 
 
+def test_worst_move_keeps_to_its_prefix():
+    rows = [("tt", "level=0.5", "threshold_push_mv", 100.0, 99.9, 0.1),
+            ("tt", "level=0.5", "step_push_mv", 10.0, 7.0, 3.0),
+            ("tt", "level=0.5", "half_step_push_mv", 5.0, 5.5, -0.5)]
+    assert lod.worst_move(rows, "_mv", "threshold_")[2] == "threshold_push_mv"
+    assert lod.worst_move(rows, "_mv", "step_")[2] == "step_push_mv"
+    assert lod.worst_move(list(reversed(rows)), "_mv", "half_step_")[5] == pytest.approx(-0.5)
+    assert lod.worst_move(rows, "_mv")[2] == "step_push_mv"
+    with pytest.raises(lod.LodError):
+        lod.worst_move(rows, "_mv", "release_")
+
+
 def test_move_fails_on_different_points():
     with pytest.raises(lod.LodError):
         lod.moves({("tt", "level=0.5"): {"x_mv": 1.0}}, {("ss_cold", "level=0.5"): {"x_mv": 1.0}})

@@ -160,26 +160,53 @@ def test_compose_swaps_includes_and_sets_parameters_last():
 
 
 # release step of the steered segments
-def test_segment_step_known_answer():
-    # 30 mV over three settings at 0.6 V is 10 mV a setting, VREF/60
-    assert model.segment_step(100.0, 70.0, 3, 0.6) == pytest.approx(1 / 60)
+def test_steered_follows_the_pins():
+    # one full segment for HYS0, two for HYS1, one half segment for either
+    assert [model.steered(10.0, 5.0, setting) for setting in (0, 1, 2, 3)] == [0.0, 15.0, 25.0, 35.0]
 
 
-def test_segment_step_catches_factor_of_two():
-    assert model.segment_step(100.0, 40.0, 3, 0.6) == pytest.approx(2 / 60)
-    assert model.segment_step(100.0, 70.0, 3, 0.6) != pytest.approx(2 / 60)
+def test_steered_keeps_step_and_half_apart():
+    # swapping the steps must change every non-zero setting, so a swap or a factor of 2 is caught
+    assert [model.steered(5.0, 10.0, setting) for setting in (1, 2, 3)] == [15.0, 20.0, 25.0]
+    assert model.steered(20.0, 5.0, 1) != pytest.approx(model.steered(10.0, 5.0, 1))
 
 
-def test_segment_step_rejects_release_above_trip():
+def test_steered_rejects_garbled_input():
+    for setting in (4, -1, 1.5, "1"):
+        with pytest.raises(model.ModelError):
+            model.steered(10.0, 5.0, setting)
     with pytest.raises(model.ModelError):
-        model.segment_step(70.0, 100.0, 3, 0.6)
+        model.steered(float("nan"), 5.0, 1)
 
 
-def test_segment_step_rejects_garbled_input():
+def test_fit_steps_known_answer():
+    step, half, worst = model.fit_steps({1: 15.5, 2: 25.8, 3: 36.1})
+    assert step == pytest.approx(10.3)
+    assert half == pytest.approx(5.2)
+    assert worst == pytest.approx(0, abs=1e-9)
+
+
+def test_fit_steps_in_both_orders():
+    # a large half step against a small full step, and the reverse, with the settings given in any order
+    assert model.fit_steps({3: 25.0, 1: 15.0, 2: 20.0})[:2] == pytest.approx((5.0, 10.0))
+    assert model.fit_steps({2: 25.0, 3: 35.0, 1: 15.0})[:2] == pytest.approx((10.0, 5.0))
+
+
+def test_fit_steps_reports_a_setting_off_the_law():
+    # the half segment steered by HYS0 alone: setting 2 loses its half step
+    step, half, worst = model.fit_steps({1: 15.0, 2: 20.0, 3: 35.0})
+    assert worst > 1.0
+
+
+def test_fit_steps_rejects_missing_and_garbled_settings():
     with pytest.raises(model.ModelError):
-        model.segment_step(float("nan"), 70.0, 3, 0.6)
+        model.fit_steps({1: 15.0, 3: 35.0})
     with pytest.raises(model.ModelError):
-        model.segment_step(100.0, 70.0, 0, 0.6)
+        model.fit_steps({1: 15.0, 2: float("nan"), 3: 35.0})
+    with pytest.raises(model.ModelError):
+        model.fit_steps({1: 15.0, 2: "25", 3: 35.0})
+    with pytest.raises(model.ModelError):
+        model.fit_steps({1: 5.0, 2: 5.0, 3: 5.0})
 
 
 # extra lag of a moving tap
