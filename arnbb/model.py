@@ -365,7 +365,7 @@ def characterise(bench, vref):
         found[f"{side}_steps_mv"] = (step, half)
 
     # preamp lags, then release lags at 50 mV
-    hysteresis = max(sum(found[tag]["hysteresis"] for tag in found) / len(found), 0.0)
+    hysteresis = max(sum(found[tag]["hysteresis"] for tag in ("low", "high")) / 2, 0.0)
     for side, runs, direction in (("push", push_runs, "rise"), ("pull", pull_runs, "fall")):
         width, taus, worst = fit_preamp(runs)
         parameters[f"{side}_width"] = width
