@@ -83,8 +83,8 @@ foreach {u net} $bot {
 # run the tracks
 set span {}
 foreach {u net} [concat $top $bot] { dict lappend span $net [ux $u] }
-dict lappend span SNSU 57.5
-dict lappend span CMDD 58.4
+dict lappend span SNSU 59.9
+dict lappend span CMDD 57.5
 dict lappend span fcd 6.35
 dict lappend span fcu 7.45
 dict lappend span fsu 8.55
@@ -150,8 +150,8 @@ dict set unit l 1
 dict set unit nf 3
 dict set unit botc 0
 # row, side, segment, with a and b the upper and lower rows of a half segment
-# Row 23 is an upper half row and carries no switch pair, because its pads would meet the CMDD
-# track where it crosses the SNSU bus.
+# Row 23 is an upper half row and carries no switch pair, because its pads would meet the SNSU
+# track where it crosses the CMDD bus.
 set rows {
     0 L 4  1 P h2a  2 P h2b  3 L 5  4 L 6  5 P 4  6 P 5  7 L 7  8 L 3  9 P 1  10 P 2  11 L h1a  12 L h1b
     13 P h1a  14 P h1b  15 L 2  16 L 1  17 P 3  18 P 6  19 L 8  20 L 9  21 P 7  22 P 8  23 L h2a  24 L h2b  25 P 9
@@ -193,11 +193,13 @@ foreach {r side seg} $rows {
 # steering pairs
 # One two-finger switch a segment, on its lower row: tap finger on the left, dump finger on the
 # right, the segment node between them. A push segment taps SNSU and dumps into CMDD, a pull
-# segment the reverse. The stubs run right on metal2 to the metal4 buses.
+# segment the reverse. The stubs run right on metal2 to the metal4 buses. CMDD, the pull
+# comparator's moving tap, takes the first bus with 2 um of space beside it, because its
+# capacitance adds to the pull delay.
 puts "level_shift: placing the steering pairs"
 set xs 54.5
-set bus {SNSU 57.5 CMDD 58.4 VSS 59.3 VDD 60.2 ku0 61.1 gu0 62.0 ku1 62.9 gu1 63.8 kd0 64.7 gd0 65.6 kd1 66.5 gd1 67.4
-    kuh 68.3 guh 69.2 kdh 70.1 gdh 71.0}
+set bus {CMDD 57.5 SNSU 59.9 VSS 62.3 VDD 63.2 ku0 64.1 gu0 65.0 ku1 65.9 gu1 66.8 kd0 67.7 gd0 68.6 kd1 69.5 gd1 70.4
+    kuh 71.3 guh 72.2 kdh 73.1 gdh 74.0}
 proc tobus {x y net} {
     set bx [dict get $::bus $net]
     hwire metal2 $x [expr {$bx + 0.2}] $y 0.4
