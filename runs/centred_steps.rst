@@ -29,3 +29,11 @@ setting 1 read 9.94 mV at ff_hot and 1.3 V.
        34.58 to 36.38 mV, thresholds 98.7 to 103.9 mV. Whole macro, core
        extracted (trip bench, nominal, rate 1k where the 2k read wobbled):
        trip within 0.1 mV of the setting 0 trip at settings 1 to 3.
+   * - 2
+     - The 26-row array lengthened the metal4 buses, and CMDD, the pull
+       comparator's moving tap, sat between the SNSU and VSS buses at
+       0.5 um spacing: 61.1 fF of wiring against 54.5 fF on the 20-row
+       array. CMDD now takes the first bus with 2 um of space beside it.
+     - Kept. CMDD 45.5 fF extracted. Detection delay at ss_cold (delay
+       bench, whole macro, nominal): pull 49.26 and 49.82 ns at 1.3 and
+       1.4 V before, 48.70 and 49.28 ns after; push 45.03 and 47.86 ns.
