@@ -150,8 +150,8 @@ dict set unit l 1
 dict set unit nf 3
 dict set unit botc 0
 # row, side, segment, with a and b the upper and lower rows of a half segment
-# Row 23 is an upper half row and carries no switch pair, because its pads would meet the SNSU
-# track where it crosses the CMDD bus.
+# Row 23 runs beside the tap tracks, so it is an upper half row with no switch pair whose pads
+# could meet a track where it crosses the buses.
 set rows {
     0 L 4  1 P h2a  2 P h2b  3 L 5  4 L 6  5 P 4  6 P 5  7 L 7  8 L 3  9 P 1  10 P 2  11 L h1a  12 L h1b
     13 P h1a  14 P h1b  15 L 2  16 L 1  17 P 3  18 P 6  19 L 8  20 L 9  21 P 7  22 P 8  23 L h2a  24 L h2b  25 P 9
