@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: main test pytest signoff standin plots layout model crossings trip300 hysteresis delay3sigma shortfiring3 cmin lod clean
+.PHONY: main test pytest signoff standin plots layout model crossings trip300 hysteresis delay3sigma cmin shortfiring shortfiring3 rates lod clean
 
 # whole macro in the buck bench at typical
 main: model
@@ -79,9 +79,26 @@ hysteresis: layout model
 delay3sigma: layout model
 	$(SIGNOFF) sim $(SWEEPS) delay --out build/delay3sigma -j $(JOBS) || test $$? -eq 1
 
-# closure current and swing past zero, the inputs of the minimum output capacitance, outside CI
+# minimum output capacitance at every setting, outside CI
+# The closure current at +3 sigma, the room W at setting 0 with mismatch and the release points at
+# the corner feed arnbb.cmin, which then runs the buck bench at the corner and the capacitance
+# under test until the fixed point moves by less than 2%.
+CMIN_CORNER ?= ss_cold
+CMIN_START ?= 10
+
 cmin: layout model
-	$(SIGNOFF) sim $(SWEEPS) drive system --out build/cmin -j $(JOBS)
+	$(SIGNOFF) sim $(SWEEPS) drive --out build/cmin/drive -j $(JOBS) || test $$? -eq 1
+	$(SIGNOFF) sim $(SWEEPS) trip --at hys=0 --out build/cmin/room -j $(JOBS) || test $$? -eq 1
+	$(SIGNOFF) sim $(SWEEPS) trip --corner $(CMIN_CORNER) --samples 0 --out build/cmin/release -j $(JOBS) || test $$? -eq 1
+	$(PYTHON) -m arnbb.cmin --drive build/cmin/drive --room build/cmin/room --release build/cmin/release \
+	  --corner $(CMIN_CORNER) --start $(CMIN_START) --signoff $(SIGNOFF) --jobs $(JOBS) --out build/cmin/system
+
+# short firings with mismatch at the stated minimum output capacitance of the default setting, outside CI
+CMIN_DEFAULT ?= 10.3n
+
+shortfiring: layout
+	$(SIGNOFF) sim $(SWEEPS) system --corner ss_cold,ff_hot --samples 30 --at hys=1 --at cbuck=$(CMIN_DEFAULT) \
+	  --at cmd_from=0.9 --at cmd_to=1.02,0.78 --at back=1 --at ripple=0 --out build/shortfiring -j $(JOBS) || test $$? -eq 1
 
 # short firings at the largest setting and its minimum output capacitance, outside CI
 CMIN_LARGEST ?= 10.3n
@@ -90,17 +107,26 @@ shortfiring3: layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt,ss_cold,ff_hot --at hys=3 --at cbuck=$(CMIN_LARGEST) \
 	  --at cmd_from=0.9 --at cmd_to=1.02,0.78 --at back=1 --at ripple=0 --out build/shortfiring3 -j $(JOBS)
 
+# trip and delay benches at their ramp rate and at half of it, outside CI
+RATE_CORNERS ?= tt
+
+rates: layout model
+	$(SIGNOFF) sim $(CONFIG) trip delay --corner $(RATE_CORNERS) --samples 0 --at hys=1 --at level=0.5,1.3 \
+	  --at rate=2k,1k --out build/rates -j $(JOBS) || test $$? -eq 1
+
 # level shifter threshold and comparator delay with and without the drawn diffusion lengths, outside CI
 LOD_RUNS ?= build/lod/runs
 
 lod:
 	$(PYTHON) -m arnbb.lod --copy build/lod/project --runs $(LOD_RUNS)
 
-# buck bench with the ideal enhancer at both current extremes
+# buck bench with the ideal enhancer at both current extremes, at 4.7 nF and at 10.3 nF
+STANDIN_RUNS := $(foreach capacitance,4.7 10.3,$(foreach current,9.0 11.4,build/standin/standin_$(capacitance)nf_$(current)ma.dat))
+
 standin:
 	mkdir -p build/standin
 	cd build/standin && ngspice -b ../../benches/standin.sp > standin.log
-	$(PYTHON) -m arnbb.steps build/standin/standin_9p0ma.dat build/standin/standin_11p4ma.dat
+	$(PYTHON) -m arnbb.steps $(STANDIN_RUNS)
 
 # datasheet plots from the main job and from fresh runs under build/plots, and the picture of the drawn core
 # signoff sim exits with 1 when a row misses its limit, as the delay rows do at small overdrive, so only

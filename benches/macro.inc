@@ -11,10 +11,8 @@ cl out vss 2f
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 
-* hysteresis setting 0 to 3 on HYS1 and HYS0, setting 0 unless a bench or row gives another
-* The buck bench's 4.7 nF is below the minimum output capacitance of every setting, and at
-* setting 1 the rebound after the pull source releases at ff_hot reaches its trip again.
-.param hys=0
+* hysteresis setting 0 to 3 on HYS1 and HYS0, setting 1 unless a bench or row gives another
+.param hys=1
 vhys1 hys1 0 {vdd*floor(hys/2)}
 vhys0 hys0 0 {vdd*(hys-2*floor(hys/2))}
 

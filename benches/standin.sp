@@ -2,8 +2,10 @@ arnbb buck bench with an ideal enhancer
 .include buck.inc
 .param ienh=9.5m
 
-* command through 50 ohm, step and back
-vcmd cmd_src 0 pwl(0 0.4 3u 0.4 3.002u 1.4 28u 1.4 28.002u 0.4)
+* step and back, every time scaled from the 4.7 nF timing as in the system bench
+.param stretch={cbuck/4.7n}
+.param t_step={3u*stretch} t_back={28u*stretch}
+vcmd cmd_src 0 pwl(0 0.4 {t_step} 0.4 {t_step+2n} 1.4 {t_back} 1.4 {t_back+2n} 0.4)
 rcmd cmd_src vcmd 50
 rsns vout vsns 10
 csns vsns 0 10p
@@ -34,13 +36,17 @@ bsink vout 0 i = v(dn) > 0.9 ? ienh : 0
 .control
 set wr_singlescale
 set wr_vecnames
-alterparam ienh = 9.0m
-reset
-tran 2n 53u
-wrdata standin_9p0ma.dat v(up) v(dn) v(vcmd) v(vsns) v(vdd)
-alterparam ienh = 11.4m
-reset
-tran 2n 53u
-wrdata standin_11p4ma.dat v(up) v(dn) v(vcmd) v(vsns) v(vdd)
+
+* both current extremes at the bench's first capacitor and at the stated minimum of setting 1
+foreach capacitance 4.7 10.3
+  let stop = 53e-6*$capacitance/4.7
+  foreach current 9.0 11.4
+    alterparam cbuck = {$capacitance*1e-9}
+    alterparam ienh = {$current*1e-3}
+    reset
+    tran 2n $&stop
+    wrdata standin_{$capacitance}nf_{$current}ma.dat v(up) v(dn) v(vcmd) v(vsns) v(vdd)
+  end
+end
 .endc
 .end

@@ -1,0 +1,73 @@
+"""Firing count for the ripple crossing bench"""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from arnbb.steps import WINDOW_V, BadWaveform, read_table, rising_edges
+
+REST_V = 0.01
+
+
+@dataclass
+class Crossings:
+    push_firings: int
+    pull_firings: int
+    other_firings: int
+
+
+def count_firings(table):
+    """Source firings while the command stands above its resting level, below it, and elsewhere."""
+    command = table["v(vcmd)"]
+    threshold = 0.5 * float(numpy.median(table["v(vdd)"]))
+    if threshold <= 0:
+        raise BadWaveform("the supply column is not positive")
+
+    # split the run by where the command stands against its resting level
+    offset = command - command[0]
+    if offset.max() <= WINDOW_V:
+        raise BadWaveform(f"the command rises only {offset.max() * 1000:.1f} mV, short of the push window edge")
+    if offset.min() >= -WINDOW_V:
+        raise BadWaveform(f"the command falls only {-offset.min() * 1000:.1f} mV, short of the pull window edge")
+    if abs(offset[-1]) > REST_V:
+        raise BadWaveform("the run ends before the command returns to its resting level")
+    push_phase = offset > REST_V
+    pull_phase = offset < -REST_V
+
+    # count each flag's rising edges in each part
+    up = rising_edges(table["v(up)"], threshold)
+    down = rising_edges(table["v(dn)"], threshold)
+    return Crossings(
+        push_firings=int(push_phase[up].sum()),
+        pull_firings=int(pull_phase[down].sum()),
+        other_firings=int((~push_phase[up]).sum() + (~pull_phase[down]).sum()),
+    )
+
+
+def report(path):
+    found = count_firings(read_table(path))
+    print(f"push crossing: push fired {found.push_firings}")
+    print(f"pull crossing: pull fired {found.pull_firings}")
+    print(f"firings outside their own crossing: {found.other_firings}")
+    print(f"push_firings = {found.push_firings}")
+    print(f"pull_firings = {found.pull_firings}")
+    print(f"other_firings = {found.other_firings}")
+
+
+def main(argv):
+    names = argv or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "ripple.dat")]
+    try:
+        for name in names:
+            print(f"counting firings in {name}")
+            report(name)
+    except BadWaveform as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
