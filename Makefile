@@ -23,8 +23,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
+	  echo "signoff run $$config"; started=$$(date +%s); \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - started )) s"; \
 	done; exit $$status
 
 # drawn core, one folder a cell so that generated subcells never collide
@@ -85,13 +86,14 @@ delay3sigma: layout model
 # under test until the fixed point moves by less than 2%.
 CMIN_CORNER ?= ss_cold
 CMIN_START ?= 10
+CMIN_OUT ?= build/cmin
 
 cmin: layout model
-	$(SIGNOFF) sim $(SWEEPS) drive --out build/cmin/drive -j $(JOBS) || test $$? -eq 1
-	$(SIGNOFF) sim $(SWEEPS) trip --at hys=0 --out build/cmin/room -j $(JOBS) || test $$? -eq 1
-	$(SIGNOFF) sim $(SWEEPS) trip --corner $(CMIN_CORNER) --samples 0 --out build/cmin/release -j $(JOBS) || test $$? -eq 1
-	$(PYTHON) -m arnbb.cmin --drive build/cmin/drive --room build/cmin/room --release build/cmin/release \
-	  --corner $(CMIN_CORNER) --start $(CMIN_START) --signoff $(SIGNOFF) --jobs $(JOBS) --out build/cmin/system
+	$(SIGNOFF) sim $(SWEEPS) drive --out $(CMIN_OUT)/drive -j $(JOBS) || test $$? -eq 1
+	$(SIGNOFF) sim $(SWEEPS) trip --at hys=0 --out $(CMIN_OUT)/room -j $(JOBS) || test $$? -eq 1
+	$(SIGNOFF) sim $(SWEEPS) trip --corner $(CMIN_CORNER) --samples 0 --out $(CMIN_OUT)/release -j $(JOBS) || test $$? -eq 1
+	$(PYTHON) -m arnbb.cmin --drive $(CMIN_OUT)/drive --room $(CMIN_OUT)/room --release $(CMIN_OUT)/release \
+	  --corner $(CMIN_CORNER) --start $(CMIN_START) --signoff $(SIGNOFF) --jobs $(JOBS) --out $(CMIN_OUT)/system
 
 # short firings with mismatch at the stated minimum output capacitance of the default setting, outside CI
 CMIN_DEFAULT ?= 10.3n

@@ -17,6 +17,7 @@ class Crossings:
     push_firings: int
     pull_firings: int
     other_firings: int
+    wake_firings: int
 
 
 def count_firings(table):
@@ -36,14 +37,18 @@ def count_firings(table):
         raise BadWaveform("the run ends before the command returns to its resting level")
     push_phase = offset > REST_V
     pull_phase = offset < -REST_V
+    first = int(numpy.flatnonzero(push_phase | pull_phase)[0])
 
-    # count each flag's rising edges in each part
+    # count each flag's rising edges in each part, wake-up apart
     up = rising_edges(table["v(up)"], threshold)
     down = rising_edges(table["v(dn)"], threshold)
+    woken = numpy.concatenate([up, down]) < first
+    up, down = up[up >= first], down[down >= first]
     return Crossings(
         push_firings=int(push_phase[up].sum()),
         pull_firings=int(pull_phase[down].sum()),
         other_firings=int((~push_phase[up]).sum() + (~pull_phase[down]).sum()),
+        wake_firings=int(woken.sum()),
     )
 
 
@@ -52,9 +57,11 @@ def report(path):
     print(f"push crossing: push fired {found.push_firings}")
     print(f"pull crossing: pull fired {found.pull_firings}")
     print(f"firings outside their own crossing: {found.other_firings}")
+    print(f"firings before the first crossing, during wake-up: {found.wake_firings}")
     print(f"push_firings = {found.push_firings}")
     print(f"pull_firings = {found.pull_firings}")
     print(f"other_firings = {found.other_firings}")
+    print(f"wake_firings = {found.wake_firings}")
 
 
 def main(argv):

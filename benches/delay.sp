@@ -5,6 +5,9 @@ arnbb delay bench
 .param on_push=0.1 on_pull=0.1 edge_push=1.9u edge_pull=2.5u
 .param ton={0.008/rate}
 .param a1=1.5u a2={a1+0.3u+ton} a3={a2+0.3u+2*ton} a4={a3+0.3u+ton} a5={a4+0.3u+2*ton}
+* lag on a ramp as a power of its rate, 2/3 at a fold and 1 for a plain delay
+.param lag={2/3}
+.csparam lag_power={lag}
 .csparam vhalf={vdd/2} beyond={overdrive}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} a5={a5}
 
@@ -83,7 +86,7 @@ meas tran x3 find reverse at=s3
 meas tran x4 find reverse at=s4
 let inside = (s1 lt a2) & (s2 lt a3) & (s3 lt a4) & (s4 lt a5)
 set inside = "$&inside"
-let k = 2^(-2/3)/(1-2^(-2/3))
+let k = 2^(-lag_power)/(1-2^(-lag_power))
 let trip_push = x2-k*(x1-x2)
 let trip_pull = x4-k*(x3-x4)
 let sample_trip_push_mv = 1000*trip_push

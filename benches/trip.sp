@@ -6,6 +6,9 @@ arnbb trip bench
 .param ton={0.008/rate} toff={0.014/rate}
 .param a1=1.5u a2={a1+0.3u+ton} a3={a2+0.3u+toff} a4={a3+0.3u+2*ton} a5={a4+0.3u+2*toff}
 .param b1={a5} b2={b1+0.3u+ton} b3={b2+0.3u+toff} b4={b3+0.3u+2*ton} b5={b4+0.3u+2*toff}
+* lag on a ramp as a power of its rate, 2/3 at a fold and 1 for a plain delay
+.param lag={2/3}
+.csparam lag_power={lag}
 .csparam vhalf={vdd/2}
 .csparam a1={a1} b1={b1} a2={a2} a3={a3} a4={a4} a5={a5} b2={b2} b3={b3} b4={b4} b5={b5}
 
@@ -90,7 +93,7 @@ meas tran x8 find reverse at=s8
 
 * Near its trip and release the comparator sits at a fold, where the lag read on a ramp
 * grows as the rate to the power 2/3. The static point is extrapolated from both rates.
-let k = 2^(-2/3)/(1-2^(-2/3))
+let k = 2^(-lag_power)/(1-2^(-lag_power))
 let trip_push_mv = 1000*(x3-k*(x1-x3))
 let release_push_mv = 1000*(x4-k*(x2-x4))
 let trip_pull_mv = 1000*(x7-k*(x5-x7))

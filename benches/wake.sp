@@ -1,11 +1,14 @@
 arnbb wake bench
 .include macro.inc
-.param level=0.9 error=0.15
+.param level=0.9 error=0.15 ripple=0 period=200n
 .csparam vhalf={vdd/2}
 
 * enable rises 1 us into the run with the error already applied
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vsns sns_src 0 {level}
+
+* sense line at the level, with the buck's switching ripple in series if given
+vsense sense 0 {level}
+vripple sns_src sense pwl(0 0 {period/4} {ripple/2} {3*period/4} {-ripple/2} {period} 0) r=0
 viout iout 0 {level}
 vcmd cmd_src 0 {level+error}
 

@@ -30,7 +30,7 @@ def bench(up=((6e-6, 12e-6),), down=((26e-6, 32e-6),), beyond=0.14, back=True):
 
 def test_one_firing_a_crossing():
     found = ripple.count_firings(bench())
-    assert (found.push_firings, found.pull_firings, found.other_firings) == (1, 1, 0)
+    assert (found.push_firings, found.pull_firings, found.other_firings, found.wake_firings) == (1, 1, 0, 0)
 
 
 def test_chatter_counts_every_firing_on_its_own_side():
@@ -50,8 +50,13 @@ def test_swapped_flags_give_no_firing_a_crossing():
 
 
 def test_firing_at_rest_is_counted_apart():
-    found = ripple.count_firings(bench(up=((1e-6, 1.1e-6), (6e-6, 12e-6))))
-    assert (found.push_firings, found.other_firings) == (1, 1)
+    found = ripple.count_firings(bench(up=((6e-6, 12e-6), (39e-6, 39.1e-6))))
+    assert (found.push_firings, found.other_firings, found.wake_firings) == (1, 1, 0)
+
+
+def test_firing_during_wake_up_is_counted_alone():
+    found = ripple.count_firings(bench(up=((1e-6, 1.01e-6), (6e-6, 12e-6)), down=((1.5e-6, 1.6e-6), (26e-6, 32e-6))))
+    assert (found.push_firings, found.pull_firings, found.other_firings, found.wake_firings) == (1, 1, 0, 2)
 
 
 def test_threshold_follows_the_supply():
@@ -79,6 +84,7 @@ def test_reads_a_written_file(tmp_path, capsys):
     assert "push_firings = 2" in out
     assert "pull_firings = 1" in out
     assert "other_firings = 0" in out
+    assert "wake_firings = 0" in out
 
 
 def test_garbled_file_fails(capsys):
