@@ -40,11 +40,11 @@ def read_values(folder):
     return values
 
 
-def pick(values, row, worst, where=""):
-    """The worst (max or min) value of a row among those whose place starts with where."""
-    found = [number for number, place in values.get(row, []) if place.startswith(where)]
+def pick(values, row, worst, where=("",)):
+    """The worst (max or min) value of a row among those whose place starts with one of where."""
+    found = [number for number, place in values.get(row, []) if place.startswith(tuple(where))]
     if not found:
-        raise BadInput(f"no value of {row}" + f" at {where.strip()}" * bool(where))
+        raise BadInput(f"no value of {row}" + f" at {where[0].strip()}" * bool(where[0]))
     return worst(found)
 
 
@@ -63,7 +63,7 @@ def read_inputs(drive, room, release, corner):
 
     # current over the first 100 ns, +3 sigma and nominal
     current = {"push": pick(drive, "source_first_100ns_mismatch", max), "pull": pick(drive, "sink_first_100ns_mismatch", max)}
-    nominal = {"push": pick(drive, "source_first_100ns", min, where), "pull": pick(drive, "sink_first_100ns", min, where)}
+    nominal = {"push": pick(drive, "source_first_100ns", min, [where]), "pull": pick(drive, "sink_first_100ns", min, [where])}
 
     # each release with no steered segment to the opposite trip, mean - 3 sigma
     lowest = {name: pick(room, f"{name}_setting0_mismatch", min) for name in
@@ -71,8 +71,9 @@ def read_inputs(drive, room, release, corner):
     room_mv = min(lowest["release_push"] + lowest["trip_pull"], lowest["release_pull"] + lowest["trip_push"])
 
     # release point at each setting at the corner, the latest over the levels
-    points = {setting: {side: pick(release, f"release_{side}", max, f"{where}hys={setting:.1f} ") for side in SIDES}
-              for setting in SETTINGS}
+    # A setting given on the command line is printed as 1.0, one from a row's own list as 1.
+    points = {setting: {side: pick(release, f"release_{side}", max, [f"{where}hys={setting} ", f"{where}hys={setting:.1f} "])
+                        for side in SIDES} for setting in SETTINGS}
     for side in SIDES:
         if current[side] <= 0 or nominal[side] <= 0:
             raise BadInput(f"the {side} current is not positive")

@@ -18,7 +18,7 @@ def write_values(folder, rows):
 
 
 def sweeps(tmp_path, push_surge=(12.0, 14.0), pull_surge=(13.0, 11.0), release_push=(70.0, 69.0), release_pull=(80.0, 78.0),
-           trip_push=(90.0, 88.0), trip_pull=(77.0, 79.0)):
+           trip_push=(90.0, 88.0), trip_pull=(77.0, 79.0), setting_format="{}.0"):
     """The three input folders, each two-valued entry as both orders of the worst pick."""
     three = ", 3sigma of 30 samples"
     drive = write_values(tmp_path / "drive", [
@@ -41,7 +41,7 @@ def sweeps(tmp_path, push_surge=(12.0, 14.0), pull_surge=(13.0, 11.0), release_p
         *[("trip_pull_setting0_mismatch", f"{corner} hys=0.0 level=1.3{three}", value) for corner, value in zip(("ss_cold", "ff_hot"), trip_pull)],
     ])
     release = write_values(tmp_path / "release", [
-        (f"release_{side}", f"ss_cold hys={setting}.0 level={level}", 90.0 - 10 * setting - (level == 1.3) + (side == "pull"))
+        (f"release_{side}", f"ss_cold hys={setting_format.format(setting)} level={level}", 90.0 - 10 * setting - (level == 1.3) + (side == "pull"))
         for side in cmin.SIDES for setting in cmin.SETTINGS for level in (0.5, 1.3)
     ])
     return drive, room, release
@@ -55,6 +55,11 @@ def test_inputs_take_the_worst_of_each(tmp_path):
     assert inputs.room_mv == pytest.approx(146.0)
     assert inputs.release_mv[1] == {"push": 80.0, "pull": 81.0}
     assert inputs.release_mv[3] == {"push": 60.0, "pull": 61.0}
+
+
+def test_settings_from_a_row_list_read_alike(tmp_path):
+    inputs = cmin.read_inputs(*sweeps(tmp_path, setting_format="{}"), "ss_cold")
+    assert inputs.release_mv[2] == {"push": 70.0, "pull": 71.0}
 
 
 def test_worst_pick_in_the_other_order(tmp_path):
