@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: main test pytest signoff standin plots layout model crossings trip300 hysteresis delay3sigma cmin shortfiring shortfiring3 rates lod clean
+.PHONY: main test pytest signoff standin plots layout model crossings trip300 hysteresis delay3sigma cmin cmin_solve shortfiring shortfiring3 rates lod clean
 
 # whole macro in the buck bench at typical
 main: model
@@ -92,8 +92,15 @@ cmin: layout model
 	$(SIGNOFF) sim $(SWEEPS) drive --out $(CMIN_OUT)/drive -j $(JOBS) || test $$? -eq 1
 	$(SIGNOFF) sim $(SWEEPS) trip --at hys=0 --out $(CMIN_OUT)/room -j $(JOBS) || test $$? -eq 1
 	$(SIGNOFF) sim $(SWEEPS) trip --corner $(CMIN_CORNER) --samples 0 --out $(CMIN_OUT)/release -j $(JOBS) || test $$? -eq 1
+	$(MAKE) cmin_solve
+
+# the fixed point alone, from the inputs of the last make cmin
+CMIN_SETTINGS ?= 0,1,2,3
+
+cmin_solve:
 	$(PYTHON) -m arnbb.cmin --drive $(CMIN_OUT)/drive --room $(CMIN_OUT)/room --release $(CMIN_OUT)/release \
-	  --corner $(CMIN_CORNER) --start $(CMIN_START) --signoff $(SIGNOFF) --jobs $(JOBS) --out $(CMIN_OUT)/system
+	  --corner $(CMIN_CORNER) --start $(CMIN_START) --settings $(CMIN_SETTINGS) --signoff $(SIGNOFF) --jobs $(JOBS) \
+	  --out $(CMIN_OUT)/system
 
 # short firings with mismatch at the stated minimum output capacitance of the default setting, outside CI
 CMIN_DEFAULT ?= 10.3n

@@ -162,8 +162,12 @@ def main(argv):
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--out", default="build/cmin/system")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--settings", default="0,1,2,3", help="settings to solve, with commas between them")
     args = parser.parse_args(argv)
     try:
+        chosen = [int(word) for word in args.settings.split(",")]
+        if not chosen or not set(chosen) <= set(SETTINGS):
+            raise BadInput(f"--settings takes some of {', '.join(map(str, SETTINGS))}")
         inputs = read_inputs(args.drive, args.room, args.release, args.corner)
         print(f"I at +3 sigma: push {inputs.current_ma['push']:.2f} mA, pull {inputs.current_ma['pull']:.2f} mA")
         print(f"nominal I at {args.corner}: push {inputs.nominal_ma['push']:.2f} mA, pull {inputs.nominal_ma['pull']:.2f} mA")
@@ -173,14 +177,14 @@ def main(argv):
                   f"pull {inputs.release_mv[setting]['pull']:.1f} mV")
         swing_at = system_runner(args.signoff, args.config, args.corner, args.out)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda setting: solve(inputs, setting, swing_at, args.start), SETTINGS))
-    except BadInput as error:
+            results = list(pool.map(lambda setting: solve(inputs, setting, swing_at, args.start), chosen))
+    except (BadInput, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for setting, (taken, converged) in zip(SETTINGS, results):
+    for setting, (taken, converged) in zip(chosen, results):
         report(setting, taken, converged)
     print("setting  I (mA)  t(C) (ns)  I x t (nC)  C (nF)")
-    for setting, (taken, converged) in zip(SETTINGS, results):
+    for setting, (taken, converged) in zip(chosen, results):
         last = taken[-1]
         print(f"{setting:7d}  {last.current_ma:6.2f}  {last.delay_ns:9.1f}  {last.charge_nc:10.3f}  {last.next_nf:6.2f}"
               + "" * converged + "  not converged" * (not converged))

@@ -157,3 +157,9 @@ def test_garbled_header_fails(tmp_path):
 def test_command_line_fails_without_inputs(tmp_path, capsys):
     assert cmin.main(["--drive", str(tmp_path), "--room", str(tmp_path), "--release", str(tmp_path)]) == 1
     assert "cmin_setting" not in capsys.readouterr().out
+
+
+def test_unknown_setting_fails(tmp_path, capsys):
+    drive, room, release = sweeps(tmp_path)
+    assert cmin.main(["--drive", str(drive), "--room", str(room), "--release", str(release), "--settings", "1,4"]) == 1
+    assert "cmin_setting" not in capsys.readouterr().out
