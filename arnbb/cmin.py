@@ -89,6 +89,8 @@ class Step:
     current_ma: float
     delay_ns: float
     next_nf: float
+    excursion_mv: float
+    bound_mv: float
 
     @property
     def charge_nc(self):
@@ -106,8 +108,11 @@ def step(inputs, setting, capacitance_nf, swing_mv):
         excursion = inputs.release_mv[setting][side] + swing_mv[side]
         delay = excursion * capacitance_nf / inputs.nominal_ma[side]
         needed = inputs.current_ma[side] * delay / room
+
+        # C cancels at the fixed point, which needs the excursion at or below this bound
+        bound = room * inputs.nominal_ma[side] / inputs.current_ma[side]
         if best is None or needed > best.next_nf:
-            best = Step(capacitance_nf, side, inputs.current_ma[side], delay, needed)
+            best = Step(capacitance_nf, side, inputs.current_ma[side], delay, needed, excursion, bound)
     return best
 
 
@@ -142,7 +147,8 @@ def system_runner(signoff, config, corner, folder):
 def report(setting, taken, converged):
     for number, one in enumerate(taken, 1):
         print(f"setting {setting} step {number}: at {one.capacitance_nf:.2f} nF the {one.side} side gives "
-              f"I {one.current_ma:.2f} mA, t {one.delay_ns:.1f} ns, I x t {one.charge_nc:.3f} nC, C {one.next_nf:.2f} nF")
+              f"I {one.current_ma:.2f} mA, t {one.delay_ns:.1f} ns, I x t {one.charge_nc:.3f} nC, C {one.next_nf:.2f} nF "
+              f"(excursion {one.excursion_mv:.1f} mV, fixed point at {one.bound_mv:.1f} mV)")
     last = taken[-1]
     if not converged:
         print(f"setting {setting}: C still moved by more than {TOLERANCE:.0%} after {len(taken)} steps")

@@ -81,6 +81,8 @@ def test_wider_side_sets_the_step_in_both_orders(tmp_path):
     assert one.delay_ns == pytest.approx(150.0)
     assert one.charge_nc == pytest.approx(2.1)
     assert one.next_nf == pytest.approx(2100 / 136)
+    assert one.excursion_mv == pytest.approx(150.0)
+    assert one.bound_mv == pytest.approx(136 * 10 / 14)
     other = cmin.step(inputs, 1, 10.0, {"push": 30.0, "pull": 70.0})
     assert other.side == "pull"
     assert other.delay_ns == pytest.approx(187.5)
