@@ -9,10 +9,17 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
+from arnbb.steps import BadWaveform, read_table, rising_edges, step_starts
+
 SETTINGS = (0, 1, 2, 3)
 SIDES = ("push", "pull")
 STEPS = 6
 TOLERANCE = 0.02
+TRACE_OHM = 0.1
+OPENING_S = 50e-9
+COLUMNS = ("time", "v(up)", "v(dn)", "v(vcmd)", "v(vsns)", "v(vdd)", "v(iout)", "v(vout)")
 
 
 class BadInput(Exception):
@@ -89,48 +96,90 @@ class Step:
     current_ma: float
     delay_ns: float
     next_nf: float
-    excursion_mv: float
-    bound_mv: float
+    delivered_nc: float
 
     @property
     def charge_nc(self):
         return self.current_ma * self.delay_ns / 1000
 
 
-def step(inputs, setting, capacitance_nf, swing_mv):
-    """One substitution C' = I t(C) / (W - S) on each side, with the side that needs the most."""
+def released_charge(table, release_mv):
+    """Charge that each source delivers after the error has crossed its release point, in nC.
+
+    The source current is read across the bench's trace resistor from IOUT to the output node.
+    It is summed from the crossing until the flag has fallen and the switch has opened."""
+    time = table["time"]
+    threshold = 0.5 * float(numpy.median(table["v(vdd)"]))
+    if threshold <= 0:
+        raise BadInput("the supply column is not positive")
+    error = table["v(vcmd)"] - table["v(vsns)"]
+    current = (table["v(iout)"] - table["v(vout)"]) / TRACE_OHM
+    starts = step_starts(time, table["v(vcmd)"])
+    charges = {}
+    for side, flag, sign in (("push", "v(up)", 1.0), ("pull", "v(dn)", -1.0)):
+        begins = [index for index, rising in starts if rising == (sign > 0)]
+        if not begins:
+            raise BadInput(f"the command holds no {side} step")
+        edges = rising_edges(table[flag], threshold)
+        edges = edges[edges >= begins[0]]
+        if not len(edges):
+            raise BadInput(f"the {side} source never fired")
+        fired = int(edges[0])
+
+        # first crossing of the release point after the firing, then the flag's fall
+        inside = numpy.flatnonzero(sign * error[fired:] < release_mv / 1000)
+        if not len(inside):
+            raise BadInput(f"the {side} error never came back to its release point")
+        crossed = fired + int(inside[0])
+        low = numpy.flatnonzero(table[flag][crossed:] < threshold)
+        if not len(low):
+            raise BadInput(f"the {side} flag never fell after the release point")
+        fell = crossed + int(low[0])
+        end = int(numpy.searchsorted(time, time[fell] + OPENING_S))
+        if end >= len(time):
+            raise BadInput(f"the {side} run ends before its switch has opened")
+
+        # trapezoids of the source's own current, in its own direction
+        flowing = numpy.clip(sign * current[crossed:end + 1], 0, None)
+        charges[side] = float(numpy.sum(0.5 * (flowing[1:] + flowing[:-1]) * numpy.diff(time[crossed:end + 1]))) * 1e9
+    return charges
+
+
+def step(inputs, setting, capacitance_nf, delivered_nc):
+    """One substitution C' = I t(C) / (W - S) on each side, with the side that needs the most.
+
+    t is the nominal part's charge after the release point over its current, so I t is that
+    charge scaled to the current at +3 sigma."""
     best = None
     for side in SIDES:
         steered = inputs.release_mv[0][side] - inputs.release_mv[setting][side]
         room = inputs.room_mv - steered
         if room <= 0:
             raise BadInput(f"setting {setting} leaves no room on the {side} side ({room:.1f} mV)")
-        excursion = inputs.release_mv[setting][side] + swing_mv[side]
-        delay = excursion * capacitance_nf / inputs.nominal_ma[side]
+        if delivered_nc[side] < 0:
+            raise BadInput(f"the {side} charge is negative")
+        delay = 1000 * delivered_nc[side] / inputs.nominal_ma[side]
         needed = inputs.current_ma[side] * delay / room
-
-        # C cancels at the fixed point, which needs the excursion at or below this bound
-        bound = room * inputs.nominal_ma[side] / inputs.current_ma[side]
         if best is None or needed > best.next_nf:
-            best = Step(capacitance_nf, side, inputs.current_ma[side], delay, needed, excursion, bound)
+            best = Step(capacitance_nf, side, inputs.current_ma[side], delay, needed, delivered_nc[side])
     return best
 
 
-def solve(inputs, setting, swing_at, start_nf, steps=STEPS, tolerance=TOLERANCE):
+def solve(inputs, setting, charge_at, start_nf, steps=STEPS, tolerance=TOLERANCE):
     """Iterate from start_nf until C moves by less than tolerance, at most steps times."""
     taken = []
     capacitance = start_nf
     for _ in range(steps):
-        taken.append(step(inputs, setting, capacitance, swing_at(setting, capacitance)))
+        taken.append(step(inputs, setting, capacitance, charge_at(setting, capacitance)))
         if abs(taken[-1].next_nf - capacitance) < tolerance * capacitance:
             return taken, True
         capacitance = taken[-1].next_nf
     return taken, False
 
 
-def system_runner(signoff, config, corner, folder):
-    """A function that runs the buck bench at a setting and capacitance and returns both swings past zero."""
-    def swing_at(setting, capacitance_nf):
+def system_runner(signoff, config, corner, folder, release_mv):
+    """A function that runs the buck bench at a setting and capacitance and returns both released charges."""
+    def charge_at(setting, capacitance_nf):
         out = Path(folder) / f"setting{setting}_{capacitance_nf:.3f}nf"
         command = [signoff, "sim", config, "system", "--corner", corner, "--samples", "0",
                    "--at", f"hys={setting}", "--at", f"cbuck={capacitance_nf:.3f}n", "--at", "ripple=0",
@@ -139,16 +188,25 @@ def system_runner(signoff, config, corner, folder):
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode not in (0, 1):
             raise BadInput(f"the system run at setting {setting} and {capacitance_nf:.3f} nF failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-        values = read_values(out)
-        return {"push": pick(values, "swing_past_zero_up", max), "pull": pick(values, "swing_past_zero_down", max)}
-    return swing_at
+        found = sorted(out.glob("spec/system/*/system.dat"))
+        if len(found) != 1:
+            raise BadInput(f"{out}: expected one system.dat, found {len(found)}")
+        try:
+            table = read_table(found[0], COLUMNS)
+        except BadWaveform as error:
+            raise BadInput(str(error)) from None
+        charges = {}
+        for side in SIDES:
+            charges[side] = released_charge(table, release_mv[setting][side])[side]
+        return charges
+    return charge_at
 
 
 def report(setting, taken, converged):
     for number, one in enumerate(taken, 1):
         print(f"setting {setting} step {number}: at {one.capacitance_nf:.2f} nF the {one.side} side gives "
               f"I {one.current_ma:.2f} mA, t {one.delay_ns:.1f} ns, I x t {one.charge_nc:.3f} nC, C {one.next_nf:.2f} nF "
-              f"(excursion {one.excursion_mv:.1f} mV, fixed point at {one.bound_mv:.1f} mV)")
+              f"(nominal charge after the release point {one.delivered_nc:.4f} nC)")
     last = taken[-1]
     if not converged:
         print(f"setting {setting}: C still moved by more than {TOLERANCE:.0%} after {len(taken)} steps")
@@ -181,9 +239,9 @@ def main(argv):
         for setting in SETTINGS:
             print(f"release at setting {setting}: push {inputs.release_mv[setting]['push']:.1f} mV, "
                   f"pull {inputs.release_mv[setting]['pull']:.1f} mV")
-        swing_at = system_runner(args.signoff, args.config, args.corner, args.out)
+        charge_at = system_runner(args.signoff, args.config, args.corner, args.out, inputs.release_mv)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda setting: solve(inputs, setting, swing_at, args.start), chosen))
+            results = list(pool.map(lambda setting: solve(inputs, setting, charge_at, args.start), chosen))
     except (BadInput, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

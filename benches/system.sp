@@ -29,12 +29,12 @@ bcmd cmd_src 0 v = v(first) + v(edge)*({back}*v(held) + {(1-back)*cmd_to} + {cmd
 rtrace iout vout 0.1
 bsense vout sns_src v = {ripple/pi}*asin(sin(2*pi*5e6*time))
 
-.save v(up) v(dn) v(vcmd) v(vsns) v(vdd)
+.save v(up) v(dn) v(vcmd) v(vsns) v(vdd) v(iout) v(vout)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2n $&stop
-wrdata system.dat v(up) v(dn) v(vcmd) v(vsns) v(vdd)
+wrdata system.dat v(up) v(dn) v(vcmd) v(vsns) v(vdd) v(iout) v(vout)
 .endc
 .end

@@ -2,6 +2,7 @@
 
 import csv
 
+import numpy
 import pytest
 
 from arnbb import cmin
@@ -75,17 +76,16 @@ def test_worst_pick_in_the_other_order(tmp_path):
 def test_wider_side_sets_the_step_in_both_orders(tmp_path):
     inputs = cmin.Inputs({"push": 14.0, "pull": 13.0}, {"push": 10.0, "pull": 8.0}, 146.0,
                          {setting: {"push": 90.0 - 10 * setting, "pull": 90.0 - 10 * setting} for setting in cmin.SETTINGS})
-    one = cmin.step(inputs, 1, 10.0, {"push": 70.0, "pull": 30.0})
+    one = cmin.step(inputs, 1, 10.0, {"push": 0.5, "pull": 0.2})
     assert one.side == "push"
-    # (80 + 70) mV x 10 nF / 10 mA = 150 ns, 14 mA x 150 ns / 136 mV
-    assert one.delay_ns == pytest.approx(150.0)
-    assert one.charge_nc == pytest.approx(2.1)
-    assert one.next_nf == pytest.approx(2100 / 136)
-    assert one.excursion_mv == pytest.approx(150.0)
-    assert one.bound_mv == pytest.approx(136 * 10 / 14)
-    other = cmin.step(inputs, 1, 10.0, {"push": 30.0, "pull": 70.0})
+    # 0.5 nC / 10 mA = 50 ns, 14 mA x 50 ns = 0.7 nC over 136 mV
+    assert one.delay_ns == pytest.approx(50.0)
+    assert one.charge_nc == pytest.approx(0.7)
+    assert one.next_nf == pytest.approx(700 / 136)
+    other = cmin.step(inputs, 1, 10.0, {"push": 0.2, "pull": 0.5})
     assert other.side == "pull"
-    assert other.delay_ns == pytest.approx(187.5)
+    assert other.delay_ns == pytest.approx(62.5)
+    assert other.charge_nc == pytest.approx(13.0 * 62.5 / 1000)
 
 
 def test_known_fixed_point():
@@ -93,19 +93,17 @@ def test_known_fixed_point():
                          {setting: {"push": 90.0 - 10 * setting, "pull": 90.0 - 10 * setting} for setting in cmin.SETTINGS})
     runs = []
 
-    # excursion 160 mV at 4.7 nF, falling as C to the power -0.8
-    def swing_at(setting, capacitance):
+    # 0.4 nC at 4.7 nF, growing as the square root of C
+    def charge_at(setting, capacitance):
         runs.append(capacitance)
-        excursion = 160.0 * (capacitance / 4.7) ** -0.8
-        return {side: excursion - inputs.release_mv[setting][side] for side in cmin.SIDES}
+        return {side: 0.4 * (capacitance / 4.7) ** 0.5 for side in cmin.SIDES}
 
-    taken, converged = cmin.solve(inputs, 1, swing_at, 4.7)
-    # I x excursion / I_nominal = W - S  at the fixed point
-    exact = 4.7 * (160.0 * 13.6 / 8.7 / 136.0) ** (1 / 0.8)
+    taken, converged = cmin.solve(inputs, 1, charge_at, 4.7)
+    # C = (13.6 / 8.7) x 0.4 nC x sqrt(C / 4.7) / 136 mV, so sqrt(C) = 13.6 x 0.4 / (8.7 x 0.136 x sqrt(4.7))
+    exact = (13.6 * 0.4 / (8.7 * 0.136 * 4.7 ** 0.5)) ** 2
     assert converged
-    assert taken[-1].next_nf == pytest.approx(exact, rel=0.01)
+    assert taken[-1].next_nf == pytest.approx(exact, rel=0.02)
     assert 2 <= len(runs) <= cmin.STEPS
-    assert taken[-1].delay_ns * 8.7 == pytest.approx(160.0 * (taken[-1].capacitance_nf / 4.7) ** -0.8 * taken[-1].capacitance_nf)
 
 
 def test_runaway_stops_after_the_bound():
@@ -113,14 +111,71 @@ def test_runaway_stops_after_the_bound():
                          {setting: {"push": 90.0, "pull": 90.0} for setting in cmin.SETTINGS})
     runs = []
 
-    def swing_at(setting, capacitance):
+    def charge_at(setting, capacitance):
         runs.append(capacitance)
-        return {"push": 70.0, "pull": 70.0}
+        return {side: 0.2 * capacitance for side in cmin.SIDES}
 
-    taken, converged = cmin.solve(inputs, 0, swing_at, 4.7)
+    taken, converged = cmin.solve(inputs, 0, charge_at, 4.7)
     assert not converged
     assert len(runs) == cmin.STEPS
-    assert taken[-1].next_nf > 4.7 * 1.5 ** 5
+
+
+def buck_run(release_push=0.09, release_pull=0.09, push_ma=10.0, pull_ma=8.0, lag=40e-9, swap=False):
+    """A step up and a step down with known source pulses, at 1 ns a point.
+
+    The error falls linearly through the push release point at 2 us and the flag falls lag later,
+    so the charge after the release point is the current times (lag + OPENING_S)."""
+    time = numpy.arange(0, 6e-6, 1e-9)
+    command = numpy.where(time < 1e-6, 0.4, 1.4)
+    command = numpy.where(time >= 3.5e-6, 0.4, command)
+    error = numpy.zeros_like(time)
+    up = numpy.zeros_like(time)
+    down = numpy.zeros_like(time)
+    source = numpy.zeros_like(time)
+
+    # push: fires at 1.05 us, error from +0.3 V falling to zero by 2.2 us, crossing 0.09 V at 2 us
+    ramp = (time >= 1.0e-6) & (time < 2.2e-6)
+    error[ramp] = 0.09 + (2.0e-6 - time[ramp]) * 0.25e6
+    push_on = (time >= 1.05e-6) & (time < 2.0e-6 + lag)
+    up[push_on] = 1.8
+    source[push_on] = push_ma / 1000
+
+    # pull: fires at 3.55 us, crossing -0.09 V at 4.5 us
+    ramp = (time >= 3.5e-6) & (time < 4.7e-6)
+    error[ramp] = -(0.09 + (4.5e-6 - time[ramp]) * 0.25e6)
+    pull_on = (time >= 3.55e-6) & (time < 4.5e-6 + lag)
+    down[pull_on] = 1.8
+    source[pull_on] = -pull_ma / 1000
+    if swap:
+        up, down = down, up
+    return {"time": time, "v(up)": up, "v(dn)": down, "v(vcmd)": command, "v(vsns)": command - error,
+            "v(vdd)": numpy.full_like(time, 1.8), "v(iout)": 0.5 + source * cmin.TRACE_OHM, "v(vout)": numpy.full_like(time, 0.5)}
+
+
+def test_released_charge_known_answer():
+    charges = cmin.released_charge(buck_run(), 90.0)
+    # the current stops with the flag, so 40 ns after the crossing at 10 and 8 mA
+    assert charges["push"] == pytest.approx(10.0 * 40e-9 * 1e6, rel=0.05)
+    assert charges["pull"] == pytest.approx(8.0 * 40e-9 * 1e6, rel=0.05)
+
+
+def test_released_charge_follows_the_release_point():
+    # a release point 25 mV lower is crossed 100 ns later, with the flag still at the same time
+    charges = cmin.released_charge(buck_run(lag=140e-9), 65.0)
+    assert charges["push"] == pytest.approx(10.0 * 40e-9 * 1e6, rel=0.05)
+    assert charges["pull"] == pytest.approx(8.0 * 40e-9 * 1e6, rel=0.05)
+
+
+def test_released_charge_fails_on_swapped_flags():
+    with pytest.raises(cmin.BadInput):
+        cmin.released_charge(buck_run(swap=True), 90.0)
+
+
+def test_released_charge_fails_without_the_current(tmp_path):
+    path = tmp_path / "system.dat"
+    path.write_text("time v(up) v(dn) v(vcmd) v(vsns) v(vdd)\n0 0 0 0.4 0.4 1.8\n1e-9 0 0 0.4 0.4 1.8\n")
+    with pytest.raises(cmin.BadWaveform):
+        cmin.read_table(path, cmin.COLUMNS)
 
 
 def test_missing_table_fails(tmp_path):
