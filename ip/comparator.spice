@@ -33,28 +33,28 @@ xmm2 dm INM tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=8.7 pd=3
 * reaches the input at full weight. Eight dp diodes against seven cross units on dm (7/8), two dm
 * diodes against one cross unit on dp (1/2): a loop gain of 0.44, below the latch point at every
 * corner and at 3 sigma, so the load adds no hysteresis. Few units load dm, which must rise.
-xmdp1 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdp2 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdp3 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdp4 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdp5 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdp6 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdp7 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdp8 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxp1 dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdm1 dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmdm2 dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxm1 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxm2 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxm3 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxm4 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxm5 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxm6 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmxm7 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
+xmdp1 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdp2 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdp3 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdp4 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdp5 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdp6 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdp7 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdp8 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxp1 dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdm1 dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmdm2 dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxm1 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxm2 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxm3 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxm4 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxm5 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxm6 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmxm7 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
 
 * The edge gate beyond each drain strip is held off at VSS, so that the preamp nodes carry no dummy gates.
-xmdpe dp VSS dp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=4.87 m=9
-xmdme dm VSS dm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=4.87 m=9
+xmdpe dp VSS dp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=3.87 m=9
+xmdme dm VSS dm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=3.87 m=9
 
 * gain stage
 * Two copies of a dm diode unit against one bias unit: at the balance each load unit carries a
@@ -62,9 +62,9 @@ xmdme dm VSS dm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.
 * the stage trips there. At rest dm sits far below it and the copies are off. Firing, the stage
 * draws the source current, which the quiescent current does not see.
 xmgp stage IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=1.08 sb=1.08
-xmgn1 stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmgn2 stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.58 sb=2.58
-xmgne stage VSS stage VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=4.87 m=2
+xmgn1 stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmgn2 stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
+xmgne stage VSS stage VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=3.87 m=2
 
 * output inverter
 xmon OUT stage VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 sa=0.29 sb=0.29

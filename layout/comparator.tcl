@@ -393,7 +393,7 @@ set bar(enb_top) [expr {$bar(VSS_top) + 0.8}]
 # dm diodes, cross device on dp) share row 1 with the dm bar just above them, so dm stays short.
 # Each entry: name, diode, drain net, gate net.
 set unit_w 0.42
-set unit_l 2
+set unit_l 1.5
 set rows {
     {{xmgn1 0 stageB dmB} {xmgn2 0 stageB dmB} {xmdm1 1 dmB dmB} {xmdm2 1 dmB dmB} {xmxp1 0 dpB dmB}}
     {{xmxm1 0 dmB dpB} {xmxm2 0 dmB dpB} {xmxm3 0 dmB dpB} {xmxm4 0 dmB dpB} {xmxm5 0 dmB dpB}}
