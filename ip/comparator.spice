@@ -28,48 +28,28 @@ xmm1 dm INM tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=8.7 pd=3
 xmm2 dm INM tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=8.7 pd=30.58 ps=61.16 sa=0.29 sb=0.29 sd=0.29
 
 * loads
-* One family of nfet 0.42/2 units, each the middle gate of a three-gate strip (sa = sb = 2.58), so
-* that every ratio below holds. Long and narrow for a low gm/I, because the offset of these units
-* reaches the input at full weight. Eight dp diodes against seven cross units on dm (7/8), two dm
-* diodes against one cross unit on dp (1/2): a loop gain of 0.44, below the latch point at every
-* corner and at 3 sigma, so the load adds no hysteresis. Few units load dm, which must rise.
-xmdp1 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdp2 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdp3 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdp4 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdp5 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdp6 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdp7 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdp8 dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxp1 dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdm1 dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmdm2 dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxm1 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxm2 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxm3 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxm4 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxm5 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxm6 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmxm7 dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-
-* The edge gate beyond each drain strip is held off at VSS, so that the preamp nodes carry no dummy gates.
-xmdpe dp VSS dp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=3.87 m=9
-xmdme dm VSS dm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=3.87 m=9
+* Narrow and long, so that their offset is divided by gm,n/gm,p. Vgs at the full tail current must stay below the pair's Vsg at a 0.1 V tap hot.
+* The mirror from dp to dm (xmdp, xmxm) sets the growing trip, so it gets the area. The devices on dm stay small, because dm is the node that must rise.
+* Each cross device is 8 to 10% wider than its diode. The hysteresis this leaves at the macro input (three times
+* the tap) is 2.3 to 5.2 mV at tt, 3.7 to 6.0 mV at ss_cold and none at ff_hot, where the pair's drain conductance
+* cancels it. Its spread comes from the mismatch of these small devices: 6.1 mV sigma at tt, level 1.3 (30 samples,
+* -0.9 to 20.3 mV), so a 3 sigma spread of about 18 mV.
+xmdp dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.261 as=0.261 pd=2.38 ps=2.38 sa=0.29 sb=0.29
+xmxm dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.97 l=3 ad=0.281 as=0.281 pd=2.52 ps=2.52 sa=0.29 sb=0.29
+xmdm dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=1.4 ad=0.133 as=0.133 pd=1.5 ps=1.5 sa=0.29 sb=0.29
 
 * gain stage
-* Two copies of a dm diode unit against one bias unit: at the balance each load unit carries a
-* ninth of half the tail, 0.5 uA, so the copies match the source when dm reaches the balance and
-* the stage trips there. At rest dm sits far below it and the copies are off. Firing, the stage
-* draws the source current, which the quiescent current does not see.
+* One bias unit, 1 uA, drawn only while OUT is high. The stage must rise to the output inverter's
+* threshold on this current when the comparator releases, so it sets the release delay.
 xmgp stage IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=1.08 sb=1.08
-xmgn1 stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmgn2 stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=2.08 sb=2.08
-xmgne stage VSS stage VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.29 sb=3.87 m=2
+* Short and wide for the lowest threshold, so that dm has less to climb before the stage trips.
+xmgn stage dm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0.29 sb=0.29
 
 * output inverter
 xmon OUT stage VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 sa=0.29 sb=0.29
-* Strong PMOS for a high threshold, so that the stage has less to fall when the copies trip it.
-xmop OUT stage VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+* Long PMOS, since it is the off device in power down, and a low threshold keeps the release short.
+xmop OUT stage VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 * power down
 * Parking IB at VDD turns off the tail and the stage source. Pulling stage high holds OUT low.
@@ -84,14 +64,11 @@ xmcm dm enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 .ends comparator
 
 * node currents at tt and drawn wiring capacitance (signoff extract)
-* node   wiring   current at rest          current fired
-* IB     29 fF    1.0 uA                   1.0 uA
-* ts     40 fF    8.5 uA                   8.5 uA
-* tail   33 fF    8.5 uA                   8.5 uA
-* dp     48 fF    most of the tail         little
-* dm     34 fF    the rest, all in xmxm    most of the tail, in the dm diodes
-* stage  12 fF    0                        1.0 uA
-* OUT    3 fF     0                        0
-*
-* stage edges at ss_cold, about 20 fF on stage with the devices: falling from VDD to the inverter's
-* 0.85 V on the copies' excess of about 1 uA, 15 ns; rising back on the 1 uA source, 17 ns
+* node   wiring   current at rest        current fired
+* IB     29 fF    1.0 uA                 1.0 uA
+* ts     36 fF    8.5 uA                 8.5 uA
+* tail   33 fF    8.5 uA                 8.5 uA
+* dp     18 fF    most of the tail       0
+* dm     17 fF    the rest               the tail
+* stage  9 fF     0                      1.0 uA
+* OUT    3 fF     0                      0

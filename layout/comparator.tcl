@@ -179,53 +179,6 @@ proc unit {name x y side args} {
     return [list $left $right $bottom $top $cx $cy $ya $yb $vy]
 }
 
-# place one load unit: nfet w by l as the middle gate of a three-gate strip between dummy gates
-# Strips 0 and 1 are the source, taken down to the bottom guard bar, and strips 2 and 3 the drain, joined
-# on metal2. Each dummy gate joins its outer strip on metal1. A diode joins gate and drain on metal2.
-# Returns the centre and the gate via and drain bar heights.
-proc nunit {name x y diode} {
-    global unit_w unit_l
-    set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set p w $unit_w
-    dict set p l $unit_l
-    dict set p nf 3
-    dict set p topc 1
-    dict set p botc 0
-    dict set p viagb 100
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name {*}$p
-    lassign [box values] x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 400.0}]
-    set cy [expr {($y1 + $y2) / 400.0}]
-    set half [expr {$unit_l / 2.0}]
-    set s0 [expr {$cx - 3 * $half - 0.435}]
-    set s1 [expr {$cx - $half - 0.145}]
-    set s2 [expr {$cx + $half + 0.145}]
-    set s3 [expr {$cx + 3 * $half + 0.435}]
-    set dy [expr {$cy - 0.155}]
-    set gy [expr {$cy + 0.33}]
-
-    # source strips to the guard bar, left dummy gate to its strip
-    rect metal1 [expr {$s0 - 0.115}] [expr {$cy - 0.84}] [expr {$s0 + 0.115}] [expr {$cy + 0.445}]
-    rect metal1 [expr {$s0 - 0.115}] [expr {$cy + 0.215}] [expr {$cx - 3 * $half - 0.07}] [expr {$cy + 0.445}]
-    rect metal1 [expr {$s1 - 0.115}] [expr {$cy - 0.84}] [expr {$s1 + 0.115}] [expr {$cy - 0.3}]
-
-    # right dummy gate down to the guard bar, drain strips joined
-    set xd [expr {$cx + 2 * $half + 0.29}]
-    rect metal1 [expr {$xd - 0.115}] [expr {$cy - 0.84}] [expr {$xd + 0.115}] [expr {$cy + 0.445}]
-    via1 $s2 $dy
-    via1 $s3 $dy
-    rect metal2 [expr {$s2 - 0.13}] [expr {$dy - 0.16}] [expr {$s3 + 0.13}] [expr {$dy + 0.16}]
-
-    # active gate
-    via1 $cx $gy
-    if {$diode} {
-        rect metal2 [expr {$cx - 0.13}] [expr {$gy - 0.16}] [expr {$s2 + 0.13}] [expr {$gy + 0.16}]
-        rect metal2 [expr {$s2 - 0.13}] [expr {$dy - 0.16}] [expr {$s2 + 0.13}] [expr {$gy + 0.16}]
-    }
-    return [list [expr {$x1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y1 / 200.0}] [expr {$y2 / 200.0}] $cx $cy $s2 $s3 $dy $gy]
-}
-
 # place a row from x at y and return the devices
 proc place {x y gap list} {
     global gateside
@@ -246,8 +199,6 @@ proc place {x y gap list} {
             set d [mos $type $name $w $l $nf $x $y $pins {*}$extra]
         }
         set x [expr {[lindex $d 1] + $gap}]
-        # keep the short output PMOS in the long one's place, so the columns to its right stay clear
-        if {$name eq "xmop"} { set x [expr {$x + 0.35}] }
         dict set row $name $d
     }
     return $row
@@ -325,7 +276,7 @@ set prow_bottom [expr {$ybase + [llength $nets] * $pitch + 0.4}]
 # The dummies keep no strip terminals, so that the tail bar can cross them.
 set prow [place -10 $prow_bottom $gap {
     pfet xmss 0.42 0.15 1 bottom {VDD stage EN}
-    pfet xmop 0.84 0.15 1 top {VDD OUT stage}
+    pfet xmop 0.84 0.5 1 top {VDD OUT stage}
     punit xmgp 8 0.5 3 bottom {VDD stage IB}
     pfet xdl 10 0.5 2 bottom {{} {} VDD}
     pfet xmp1 30 0.5 6 bottom {tail dp INP}
@@ -376,7 +327,12 @@ set urow [place [expr {$l0 - 0.05}] $urow_bottom $gap {
     nfet xmon 0.42 0.15 1 bottom {VSS_top OUT stage}
 }]
 set loads {
+    nfet xmgn 4 0.15 1 bottom {VSS_top stage dm}
     nfet xmcm 0.42 0.15 1 top {VSS_top dm enb_top}
+    nfet xmxm 0.97 3 1 bottom {VSS_top dm dp}
+    nfet xmdm 0.42 1.4 1 bottom {VSS_top dm dm}
+    nfet xmdp 0.9 3 1 bottom {VSS_top dp dp}
+    nfet xmxp 0.46 1.4 1 bottom {VSS_top dp dm}
     nfet xmcp 0.42 0.15 1 top {VSS_top dp enb_top}
 }
 set width 0
@@ -387,86 +343,6 @@ set urow [dict merge $urow [place [expr {($qleft + $qright - $width + $gap) / 2.
 set t1 [top_of $urow]
 set bar(VSS_top) [expr {$t1 + 0.5}]
 set bar(enb_top) [expr {$bar(VSS_top) + 0.8}]
-
-# load units and the gain copies in four rows above the clamps
-# Rows 1 and 2 face the bars between them, and rows 3 and 4 theirs. The dm-gated units (copies,
-# dm diodes, cross device on dp) share row 1 with the dm bar just above them, so dm stays short.
-# Each entry: name, diode, drain net, gate net.
-set unit_w 0.42
-set unit_l 1.5
-set rows {
-    {{xmgn1 0 stageB dmB} {xmgn2 0 stageB dmB} {xmdm1 1 dmB dmB} {xmdm2 1 dmB dmB} {xmxp1 0 dpB dmB}}
-    {{xmxm1 0 dmB dpB} {xmxm2 0 dmB dpB} {xmxm3 0 dmB dpB} {xmxm4 0 dmB dpB} {xmxm5 0 dmB dpB}}
-    {{xmdp1 1 dpC dpC} {xmdp2 1 dpC dpC} {xmdp3 1 dpC dpC} {xmxm6 0 dmC dpC} {xmxm7 0 dmC dpC}}
-    {{xmdp4 1 dpC dpC} {xmdp5 1 dpC dpC} {xmdp6 1 dpC dpC} {xmdp7 1 dpC dpC} {xmdp8 1 dpC dpC}}
-}
-set unit_half_height 1.105
-set bx [expr {$l0 + 0.6}]
-set row_bottom(1) [expr {$bar(enb_top) + 0.7}]
-set bar(dmB) [expr {$row_bottom(1) + 2 * $unit_half_height + 0.6}]
-set bar(stageB) [expr {$bar(dmB) + 0.8}]
-set bar(dpB) [expr {$bar(stageB) + 0.8}]
-set row_bottom(2) [expr {$bar(dpB) + 0.6}]
-set row_bottom(3) [expr {$row_bottom(2) + 2 * $unit_half_height + 0.4}]
-set bar(dmC) [expr {$row_bottom(3) + 2 * $unit_half_height + 0.6}]
-set bar(dpC) [expr {$bar(dmC) + 0.8}]
-set row_bottom(4) [expr {$bar(dpC) + 0.6}]
-
-# Rows 1 and 3 rise to the bars above them, rows 2 and 4 drop to the bars below, on risers
-# offset from the rows opposite so that none meet.
-set xg [expr {$l0 - 0.8}]
-set rails {}
-set gaps {}
-set index 0
-foreach row $rows {
-    incr index
-    set x $bx
-    set up [expr {$index % 2 == 1}]
-    foreach entry $row {
-        lassign $entry name diode drain gate
-        set d [nunit $name $x $row_bottom($index) $diode]
-        lassign $d - unit_right - - cx cy s2 s3 dy gy
-        if {$up} {
-            terminal $gate $cx $gy
-            if {!$diode} { terminal $drain [expr {$s2 + 0.85}] $dy }
-        } else {
-            rect metal2 [expr {$cx - 0.73}] [expr {$gy - 0.16}] [expr {$cx + 0.13}] [expr {$gy + 0.16}]
-            terminal $gate [expr {$cx - 0.6}] $gy
-            if {!$diode} { terminal $drain [expr {$s3 - 0.2}] $dy }
-        }
-        if {$index == 1} { lappend gaps [expr {$unit_right + $gap / 2.0}] }
-        set x [expr {$unit_right + $gap}]
-    }
-
-    # guard bars of the row joined into one ground rail
-    set ry [expr {$cy - 0.84}]
-    rect metal1 [expr {$xg - 0.2}] [expr {$ry - 0.115}] [expr {$unit_right - 0.3}] [expr {$ry + 0.115}]
-    lappend rails $ry
-}
-set block_top [expr {$row_bottom(4) + 2 * $unit_half_height}]
-
-# ground rails to the clamp row's ground bar on one metal2 column, over the far-left ground column
-foreach ry $rails { via1 $xg $ry }
-rect metal2 [expr {$xg - 0.13}] $bar(VSS_top) [expr {$xg + 0.13}] [lindex $rails end]
-via2 $xg $bar(VSS_top)
-lappend reach(VSS_top) $xg
-
-# metal4 straps join the block's bars to the preamp's, each in a gap between row 1 units
-proc strap {x nets} {
-    global bar reach
-    set ys {}
-    foreach net $nets {
-        via3 $x $bar($net)
-        lappend reach($net) $x
-        lappend ys $bar($net)
-    }
-    set ys [lsort -real $ys]
-    rect metal4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
-}
-strap [lindex $gaps 0] {stage stageB}
-strap [lindex $gaps 1] {dp dpB dpC}
-strap [lindex $gaps 2] {dm dmB}
-strap [lindex $gaps 3] {dmB dmC}
 
 # links to bars on metal2 risers
 # A riser next to a via of its own net joins that via on metal2, because overlapping via2 boxes leave
@@ -577,7 +453,7 @@ foreach net {VDD VSS EN INP INM IB OUT} {
     port make [incr index]
 }
 
-puts "comparator: [expr {$r0 - $l0 + 1.8}] um wide, [expr {$block_top + 0.2}] um tall"
+puts "comparator: [expr {$r0 - $l0 + 1.8}] um wide, [expr {$bar(enb_top) + 0.2}] um tall"
 select clear
 save comparator
 writeall force
