@@ -53,9 +53,40 @@ lifts the comparator's tail node and leaves the tail about 45 mV of its
    * - 9
      - Matched sinks taking part of the load current, for less swing on dm.
      - 5 to 10 ns slower. Not kept.
+   * - 10
+     - Comparator below its latch point with small load units (nfet
+       0.42/0.35, four diode and three cross units a side) and a gain
+       stage of five dm diode copies against three bias units, output
+       PMOS 0.84/0.15 for a higher inverter threshold. Schematic with the
+       drawn cell's wiring added as capacitors.
+     - 30.5 ns at ss_cold and 1.3 V against 35.8 ns for the latch-point
+       comparator on the same bench, release 16.3 against 48.6 ns. Not
+       kept: the trip spread by about 25 mV sigma (runs/own_hysteresis.rst,
+       attempt 4).
+   * - 11
+     - The same with long units (0.42/1.5 to 0.42/3), as the trip spread
+       needs, on the same bench.
+     - 36.2 to 50.3 ns at ss_cold and 1.3 V. dm must climb from about
+       0.07 V, where it rests, to the balance, about 0.75 V at -40 C with
+       long units (the gain device of the latch-point comparator trips
+       near 0.45 V), and the stage then falls on the copies' excess over
+       one bias unit. Not kept.
+   * - 12
+     - The asymmetric load drawn and extracted (revisions 9234d27 and
+       98d4130).
+     - Comparator alone: 77.9 ns at ss_cold and 1.3 V while the edge gate
+       beyond each drain was tied to that drain, which put nine dummy gates
+       on each preamp node; 68.6 ns with them held at VSS (0.42/2 units),
+       53.3 to 63.0 ns with 0.42/1.5 units, release 36.4 to 40.2 ns
+       (53.7 to 62.6 ns before). Whole macro, core extracted: 52.5 to
+       76.2 ns at levels 0.4 to 1.4 V (ss_cold, push at 1.4 V), release
+       34.4 to 50.4 ns. Not kept (revision f744240).
 
 The remaining gap needs an input stage that does not stack a PMOS tail on
 the pair's 1.08 V gate-source voltage at ss_cold. Attempts 3 to 9 were run
 on the comparator's own delay bench with the comparator extracted
 (signoff/comparator.toml), the figures of attempts 1 and 2 come from the
-whole macro's delay rows of earlier revisions.
+whole macro's delay rows of earlier revisions. Attempts 10 and 11 ran on
+the comparator's schematic with the extracted wiring of the latch-point
+cell added as capacitors, and attempt 12 on the drawn cell and the whole
+macro with the core extracted.

@@ -45,3 +45,55 @@ ff_hot the pair's drain conductance holds the loop gain near one.
        schematic comparator gained it, and the corner spread of the own
        hysteresis (about 10 mV between ff_hot at 0.5 V and tt at 1.3 V)
        grows with the ratio, so no width holds every window.
+   * - 4
+     - Load below its latch point, as the architecture's comparator row has it: four
+       diode and three cross units of nfet 0.42/0.35 a side (ratio 0.75),
+       and a gain stage of five copies of a dm diode unit against three
+       bias units, so that it trips at the preamp's balance. Run on the
+       schematic with the drawn cell's wiring added as capacitors
+       (comparator delay bench).
+     - Not kept. Own hysteresis -0.06 to -0.08 mV at every corner and
+       level, delay 21.9 to 30.5 ns, but 20 samples at tt and 1.3 V
+       spread the input-referred trip by about 25 mV sigma (7 of them
+       tripped outside the bench's first ramp), against 5.0 mV for the
+       latch-point comparator on the same bench. A load at its balance
+       passes every unit's offset to the input at full weight, and these
+       units are small and in moderate inversion.
+   * - 5
+     - Longer units, 0.42/1.5 to 0.42/3, in several ratios, on the same
+       schematic bench: symmetric four and three, two and one, and
+       asymmetric loads with few units on dm (eight dp diodes and one
+       cross unit on dp, two dm diodes and seven cross units on dm, a
+       loop gain of 0.44), each with its copies and bias units in the
+       ratio that matches the balance current.
+     - Not kept. The own hysteresis stayed within -0.2 and 0 mV. The trip
+       sigma (20 samples, tt, 1.3 V) fell as the units grew long, to
+       5.9 mV at 0.42/2 and 4.5 mV at 0.42/3 with the asymmetric load,
+       while the delay at ss_cold and 1.3 V rose to 42.1 and 50.3 ns
+       (35.8 ns for the latch-point comparator on this bench). The
+       symmetric two and one load tripped 15 mV late at ss_cold, because
+       a low ratio passes the stage's current error to the input.
+   * - 6
+     - The asymmetric load of attempt 5 drawn (revisions 9234d27 and
+       98d4130): twenty units of 0.42/2, then 0.42/1.5, each the middle
+       gate of a three-gate strip in four rows above the clamps, the
+       edge gate beyond each drain held at VSS, two dm diode copies
+       against one bias unit, output PMOS 0.84/0.15.
+     - Not kept (revision f744240 returns to the latch-point comparator).
+       DRC and LVS clean. Whole macro, core extracted, setting 0, 0.42/1.5
+       units: own hysteresis -0.42 to -0.09 mV at every corner and both
+       levels; the pull side at tt and 0.5 V read -1.87 mV, and -0.03 mV
+       at half the ramp rate, so that figure is the bench's 2/3-power
+       extrapolation applied to a lag that is linear in the rate. 30
+       samples at ss_cold and ff_hot, 1.3 V: own hysteresis mean -0.20 to
+       -0.33 mV, sigma 0.09 to 0.44 mV, mean ± 3 sigma -1.65 to 0.99 mV.
+       The trip spread to 11.4 to 12.6 mV sigma (mean ± 3 sigma 63.4 to
+       139.6 mV against 70 to 130 mV) and the detection delay rose to
+       52.5 to 76.2 ns (runs/detection_delay_margin.rst, attempt 12).
+
+A load below its latch point removes the own hysteresis and its spread,
+but with the trip at the balance every load unit's offset reaches the
+input, so the units must be long, and long units put their charge on dm
+and raise the balance to about 0.75 V at ss_cold. The limits on the trip
+spread and on the detection delay were not both met in the three
+attempts above.
