@@ -30,13 +30,14 @@ xmm2 dm INM tail VDD sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=8.7 pd=3
 * loads
 * Narrow and long, so that their offset is divided by gm,n/gm,p. Vgs at the full tail current must stay below the pair's Vsg at a 0.1 V tap hot.
 * The mirror from dp to dm (xmdp, xmxm) sets the growing trip, so it gets the area. The devices on dm stay small, because dm is the node that must rise.
-* The cross device on dm carries 1.08 of the dp diode's current and the one on dp 0.7 of the dm diode's, a loop
-* gain of 0.75. That holds the load below its latch point at every corner and at 3 sigma of these small devices,
-* so it adds no hysteresis. The growing trip stays where the pair's dm current passes the dp-to-dm mirror's.
+* The cross device on dm carries 1.08 of the dp diode's current and the one on dp 0.8 of the dm diode's, a loop
+* gain of 0.86 by size, less the pair's drain conductance. That holds the load below its latch point, so it adds
+* no hysteresis, and leaves enough gain that a slow ramp reads the trip within 2 mV. The growing trip stays where
+* the pair's dm current passes the dp-to-dm mirror's.
 xmdp dp dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.261 as=0.261 pd=2.38 ps=2.38 sa=0.29 sb=0.29
 xmxm dm dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.97 l=3 ad=0.281 as=0.281 pd=2.52 ps=2.52 sa=0.29 sb=0.29
 xmdm dm dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 sa=0.29 sb=0.29
-xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xmxp dp dm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.75 ad=0.122 as=0.122 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 
 * gain stage
 * One bias unit, 1 uA, drawn only while OUT is high. The stage must rise to the output inverter's

@@ -332,7 +332,7 @@ set loads {
     nfet xmxm 0.97 3 1 bottom {VSS_top dm dp}
     nfet xmdm 0.42 1.4 1 bottom {VSS_top dm dm}
     nfet xmdp 0.9 3 1 bottom {VSS_top dp dp}
-    nfet xmxp 0.42 2 1 bottom {VSS_top dp dm}
+    nfet xmxp 0.42 1.75 1 bottom {VSS_top dp dm}
     nfet xmcp 0.42 0.15 1 top {VSS_top dp enb_top}
 }
 set width 0
