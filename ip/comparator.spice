@@ -66,9 +66,12 @@ xmcm dm enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * node currents at tt and drawn wiring capacitance (signoff extract)
 * node   wiring   current at rest        current fired
 * IB     29 fF    1.0 uA                 1.0 uA
-* ts     36 fF    8.5 uA                 8.5 uA
+* ts     40 fF    8.5 uA                 8.5 uA
 * tail   33 fF    8.5 uA                 8.5 uA
 * dp     18 fF    most of the tail       0
 * dm     17 fF    the rest               the tail
 * stage  9 fF     0                      1.0 uA
 * OUT    3 fF     0                      0
+*
+* load loop gain by size 1.08 x 0.8 = 0.86 at every corner, less the pair's drain conductance; 30 parts at ss_cold
+* and ff_hot, 1.3 V, read an own hysteresis of -2.6 to 2.2 mV (sigma 0.14 to 0.73 mV) on the whole macro

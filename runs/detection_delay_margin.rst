@@ -81,6 +81,15 @@ lifts the comparator's tail node and leaves the tail about 45 mV of its
        (53.7 to 62.6 ns before). Whole macro, core extracted: 52.5 to
        76.2 ns at levels 0.4 to 1.4 V (ss_cold, push at 1.4 V), release
        34.4 to 50.4 ns. Not kept (revision f744240).
+   * - 13
+     - Latch-point comparator with its cross device on dp narrowed to
+       0.8 of the dm diode (revision ccd37d4), which holds the load below
+       its latch point.
+     - Kept. Whole macro, core extracted, setting 0: 25.5 to 49.2 ns at
+       levels 0.4 to 1.4 V (ss_cold, pull at 1.4 V, against 49.1 ns
+       before). The release (step back from 50 mV beyond the trip to zero
+       error) fell from 50.4 to 78.4 ns to 37.9 to 66.4 ns, because dm no
+       longer holds itself up once the error falls back.
 
 The remaining gap needs an input stage that does not stack a PMOS tail on
 the pair's 1.08 V gate-source voltage at ss_cold. Attempts 3 to 9 were run
@@ -88,5 +97,5 @@ on the comparator's own delay bench with the comparator extracted
 (signoff/comparator.toml), the figures of attempts 1 and 2 come from the
 whole macro's delay rows of earlier revisions. Attempts 10 and 11 ran on
 the comparator's schematic with the extracted wiring of the latch-point
-cell added as capacitors, and attempt 12 on the drawn cell and the whole
-macro with the core extracted.
+cell added as capacitors, and attempts 12 and 13 on the drawn cell and the
+whole macro with the core extracted.

@@ -90,10 +90,37 @@ ff_hot the pair's drain conductance holds the loop gain near one.
        The trip spread to 11.4 to 12.6 mV sigma (mean ± 3 sigma 63.4 to
        139.6 mV against 70 to 130 mV) and the detection delay rose to
        52.5 to 76.2 ns (runs/detection_delay_margin.rst, attempt 12).
+   * - 7
+     - The latch-point comparator kept, with its cross device on dp
+       (xmxp) narrowed below the latch point: 0.42/2 (0.7 of the dm
+       diode, revision 6c39f06), then 0.42/1.75 (0.8, revision
+       ccd37d4). The growing trip stays where the pair's dm current
+       passes the dp-to-dm mirror's, and the gain stage is unchanged.
+     - Comparator alone, extracted: own hysteresis -0.12 to -0.25 mV
+       (0.7) and -0.15 to -0.27 mV (0.8) at every corner and level,
+       delay within 0.4 ns of before, release 37.4 to 46.7 ns and 40.7 to
+       53.9 ns against 53.7 to 62.6 ns. Whole macro, setting 0, nominal:
+       at 0.7 the push side at tt and 1.3 V read 7.49 mV, because the
+       bench's first ramp (25 mV/us) read the trip 15 mV late, so its
+       slow ramps started past the trip; the other conditions read -0.27
+       to 1.04 mV. At 0.8 that ramp reads the trip within 2 to 9 mV,
+       and the nominal own hysteresis is -0.44 to 0.04 mV at every
+       corner and level except the pull side at ff_hot: -1.24 mV at
+       0.5 V and 4.39 mV at 1.3 V, where the pull trip reads 4.3 mV later
+       than the push trip on both slow ramps. 30 samples at 1.3 V (28 at
+       ff_hot, where two samples and the nominal run gave no figures):
+       push mean -0.04 and -0.12 mV, sigma 0.16 and 0.14 mV, pull mean
+       0.01 and -0.16 mV, sigma 0.73 and 0.29 mV, at ss_cold and ff_hot;
+       mean ± 3 sigma -2.20 to 2.21 mV (single parts -2.60 to 2.15 mV).
+       Trip sigma 6.5 to 7.3 mV, mean ± 3 sigma 78.4 to 125.3 mV.
+       Kept, with the pull side at ff_hot open.
 
-A load below its latch point removes the own hysteresis and its spread,
-but with the trip at the balance every load unit's offset reaches the
-input, so the units must be long, and long units put their charge on dm
-and raise the balance to about 0.75 V at ss_cold. The limits on the trip
-spread and on the detection delay were not both met in the three
-attempts above.
+A load below its latch point removes the own hysteresis and its spread.
+With the trip at the balance (attempts 4 to 6) every load unit's offset
+reaches the input, so the units must be long, and long units put their
+charge on dm and raise the balance to about 0.75 V at ss_cold, which
+missed the limits on the trip spread and the detection delay. Holding only
+the cross device on dp below the latch point (attempt 7) keeps the growing
+trip on the large dp-to-dm mirror and the delay, and leaves the pull side
+at ff_hot, where the lost gain lets the slow ramps read a trip 4 mV late
+on the nominal part.
