@@ -106,14 +106,16 @@ ff_hot the pair's drain conductance holds the loop gain near one.
        to 1.04 mV. At 0.8 that ramp reads the trip within 2 to 9 mV,
        and the nominal own hysteresis is -0.44 to 0.04 mV at every
        corner and level except the pull side at ff_hot: -1.24 mV at
-       0.5 V and 4.39 mV at 1.3 V, where the pull trip reads 4.3 mV later
-       than the push trip on both slow ramps. 30 samples at 1.3 V (28 at
+       0.5 V and 4.39 mV at 1.3 V. At half the ramp rate these read -0.14
+       and -0.06 mV: at the default rate the first ramp read the pull
+       trip 9 mV late, so the slow ramps began 3.4 mV past the trip and
+       caught the flag on their opening jump. 30 samples at 1.3 V (28 at
        ff_hot, where two samples and the nominal run gave no figures):
        push mean -0.04 and -0.12 mV, sigma 0.16 and 0.14 mV, pull mean
        0.01 and -0.16 mV, sigma 0.73 and 0.29 mV, at ss_cold and ff_hot;
        mean ± 3 sigma -2.20 to 2.21 mV (single parts -2.60 to 2.15 mV).
        Trip sigma 6.5 to 7.3 mV, mean ± 3 sigma 78.4 to 125.3 mV.
-       Kept, with the pull side at ff_hot open.
+       Kept. The bench's fixed first ramp is the open item.
 
 A load below its latch point removes the own hysteresis and its spread.
 With the trip at the balance (attempts 4 to 6) every load unit's offset
@@ -121,6 +123,6 @@ reaches the input, so the units must be long, and long units put their
 charge on dm and raise the balance to about 0.75 V at ss_cold, which
 missed the limits on the trip spread and the detection delay. Holding only
 the cross device on dp below the latch point (attempt 7) keeps the growing
-trip on the large dp-to-dm mirror and the delay, and leaves the pull side
-at ff_hot, where the lost gain lets the slow ramps read a trip 4 mV late
-on the nominal part.
+trip on the large dp-to-dm mirror and the delay. Its lower gain near the
+trip lets the trip bench's first ramp (25 mV/us) lag by up to 9 mV, more
+than the 6 mV that its slow ramps start short of that reading.
