@@ -3,10 +3,10 @@ arnbb delay bench
 .param level=0.9 overdrive=0.05
 .param rate=2k f1=1 f2=0 f3=0
 .param on_push=0.1 on_pull=0.1 edge_push=1.9u edge_pull=2.5u
-.param ton={0.008/rate}
+.param ton={0.010/rate}
 .param a1=1.5u a2={a1+0.3u+ton} a3={a2+0.3u+2*ton} a4={a3+0.3u+ton} a5={a4+0.3u+2*ton}
-* lag on a ramp as a power of its rate, 2/3 at a fold and 1 for a plain delay
-.param lag={2/3}
+* lag on a ramp as a power of its rate, 1 below the latch point and 2/3 at a fold
+.param lag=1
 .csparam lag_power={lag}
 .csparam vhalf={vdd/2} beyond={overdrive}
 .csparam a1={a1} a2={a2} a3={a3} a4={a4} a5={a5}
@@ -17,14 +17,14 @@ vsns sns_src 0 {level}
 viout iout 0 {level}
 vlevel lv 0 {level}
 
-* first pass, ramps at 25 mV/us through every trip within 3 sigma and more
-vfirst first lv pwl(0 0 1.5u 0 1.502u {0.05*f1} 5.5u {0.15*f1} 5.502u 0 6u 0 6.002u {-0.05*f1} 10u {-0.15*f1})
+* first pass, ramps at 12.5 mV/us through every trip within 3 sigma and more
+vfirst first lv pwl(0 0 1.5u 0 1.502u {0.05*f1} 9.5u {0.15*f1} 9.502u 0 10u 0 10.002u {-0.05*f1} 18u {-0.15*f1})
 
-* second pass, from 6 mV short of each trip at the slow rate and at half of it
-vsecond second first pwl(0 0 {a1} 0 {a1+2n} 0 {a1+0.3u} 0 {a1+0.302u} {f2*(on_push-0.006)}
-+ {a1+0.3u+ton} {f2*(on_push+0.002)} {a2+2n} 0 {a2+0.3u} 0 {a2+0.302u} {f2*(on_push-0.006)}
-+ {a2+0.3u+2*ton} {f2*(on_push+0.002)} {a3+2n} 0 {a3+0.3u} 0 {a3+0.302u} {-f2*(on_pull-0.006)}
-+ {a3+0.3u+ton} {-f2*(on_pull+0.002)} {a4+2n} 0 {a4+0.3u} 0 {a4+0.302u} {-f2*(on_pull-0.006)}
+* second pass, from 8 mV short of each trip at the slow rate and at half of it
+vsecond second first pwl(0 0 {a1} 0 {a1+2n} 0 {a1+0.3u} 0 {a1+0.302u} {f2*(on_push-0.008)}
++ {a1+0.3u+ton} {f2*(on_push+0.002)} {a2+2n} 0 {a2+0.3u} 0 {a2+0.302u} {f2*(on_push-0.008)}
++ {a2+0.3u+2*ton} {f2*(on_push+0.002)} {a3+2n} 0 {a3+0.3u} 0 {a3+0.302u} {-f2*(on_pull-0.008)}
++ {a3+0.3u+ton} {-f2*(on_pull+0.002)} {a4+2n} 0 {a4+0.3u} 0 {a4+0.302u} {-f2*(on_pull-0.008)}
 + {a4+0.3u+2*ton} {-f2*(on_pull+0.002)})
 
 * third pass, from zero error to the overdrive beyond each trip with 2 ns edges
@@ -53,10 +53,10 @@ rcomb comb 0 1k
 
 .control
 * find both trips roughly
-tran 10n 10u 0 100n
+tran 10n 18u 0 100n
 let error = v(vcmd)-v(vsns)
 meas tran c1 when v(up)=vhalf rise=1 td=1.5u
-meas tran c2 when v(dn)=vhalf rise=1 td=6u
+meas tran c2 when v(dn)=vhalf rise=1 td=10u
 meas tran e1 find error at=c1
 meas tran e2 find error at=c2
 let pull_on = -e2
@@ -67,8 +67,8 @@ alterparam on_pull = $&pull_on
 reset
 
 * read both trips at both slow rates
-* Near its trip the comparator sits at a fold, where the lag read on a ramp grows as the
-* rate to the power 2/3. The static trip is extrapolated from both rates.
+* Below its latch point the comparator lags a ramp by a delay, so the lag read on a ramp
+* grows as the rate. The static trip is extrapolated from both rates.
 tran 10n $&a5 0 100n
 let error = v(vcmd)-v(vsns)
 let reverse = -error

@@ -3,11 +3,11 @@ arnbb trip bench
 .param level=0.9
 .param rate=2k coarse=1
 .param on_push=0.1 off_push=0.09 on_pull=0.1 off_pull=0.09
-.param ton={0.008/rate} toff={0.014/rate}
+.param ton={0.010/rate} toff={0.016/rate}
 .param a1=1.5u a2={a1+0.3u+ton} a3={a2+0.3u+toff} a4={a3+0.3u+2*ton} a5={a4+0.3u+2*toff}
 .param b1={a5} b2={b1+0.3u+ton} b3={b2+0.3u+toff} b4={b3+0.3u+2*ton} b5={b4+0.3u+2*toff}
-* lag on a ramp as a power of its rate, 2/3 at a fold and 1 for a plain delay
-.param lag={2/3}
+* lag on a ramp as a power of its rate, 1 below the latch point and 2/3 at a fold
+.param lag=1
 .csparam lag_power={lag}
 .csparam vhalf={vdd/2}
 .csparam a1={a1} b1={b1} a2={a2} a3={a3} a4={a4} a5={a5} b2={b2} b3={b3} b4={b4} b5={b5}
@@ -18,24 +18,25 @@ vsns sns_src 0 {level}
 viout iout 0 {level}
 vlevel lv 0 {level}
 
-* The first pass ramps at 25 mV/us through every trip and release point within 3 sigma
-* and more, and reads each a few mV late.
-vfirst fs lv pwl(0 0 1.5u 0 1.502u {0.05*coarse} 5.5u {0.15*coarse} 10.7u {0.02*coarse}
-+ 10.702u 0 11u 0 11.002u {-0.05*coarse} 15u {-0.15*coarse} 20.2u {-0.02*coarse})
+* The first pass ramps at 12.5 mV/us through every trip and release point within 3 sigma
+* and more, and reads each a few mV late. At 25 mV/us a comparator with little gain near its
+* trip read it up to 9 mV late, so the slow ramps below began past the trip.
+vfirst fs lv pwl(0 0 1.5u 0 1.502u {0.05*coarse} 9.5u {0.15*coarse} 19.9u {0.02*coarse}
++ 19.902u 0 20.2u 0 20.202u {-0.05*coarse} 28.2u {-0.15*coarse} 38.6u {-0.02*coarse})
 
-* The second pass ramps through each edge at the slow rate and at half of it, from 6 mV
-* short of each trip and 14 mV above each release that the first pass found.
-vsecond cmd_src fs pwl(0 0 {a1} 0 {a1+2n} 0 {a1+0.3u} 0 {a1+0.302u} {(1-coarse)*(on_push-0.006)}
+* The second pass ramps through each edge at the slow rate and at half of it, from 8 mV
+* short of each trip and 14 mV above each release that the first pass found, to 2 mV past each.
+vsecond cmd_src fs pwl(0 0 {a1} 0 {a1+2n} 0 {a1+0.3u} 0 {a1+0.302u} {(1-coarse)*(on_push-0.008)}
 + {a1+0.3u+ton} {(1-coarse)*(on_push+0.002)} {a2+2n} {(1-coarse)*0.15} {a2+0.3u} {(1-coarse)*0.15}
-+ {a2+0.302u} {(1-coarse)*(off_push+0.014)} {a2+0.3u+toff} {(1-coarse)*off_push} {a3+2n} 0 {a3+0.3u} 0
-+ {a3+0.302u} {(1-coarse)*(on_push-0.006)} {a3+0.3u+2*ton} {(1-coarse)*(on_push+0.002)}
++ {a2+0.302u} {(1-coarse)*(off_push+0.014)} {a2+0.3u+toff} {(1-coarse)*(off_push-0.002)} {a3+2n} 0 {a3+0.3u} 0
++ {a3+0.302u} {(1-coarse)*(on_push-0.008)} {a3+0.3u+2*ton} {(1-coarse)*(on_push+0.002)}
 + {a4+2n} {(1-coarse)*0.15} {a4+0.3u} {(1-coarse)*0.15} {a4+0.302u} {(1-coarse)*(off_push+0.014)}
-+ {a4+0.3u+2*toff} {(1-coarse)*off_push} {b1+2n} 0 {b1+0.3u} 0 {b1+0.302u} {-(1-coarse)*(on_pull-0.006)}
++ {a4+0.3u+2*toff} {(1-coarse)*(off_push-0.002)} {b1+2n} 0 {b1+0.3u} 0 {b1+0.302u} {-(1-coarse)*(on_pull-0.008)}
 + {b1+0.3u+ton} {-(1-coarse)*(on_pull+0.002)} {b2+2n} {-(1-coarse)*0.15} {b2+0.3u} {-(1-coarse)*0.15}
-+ {b2+0.302u} {-(1-coarse)*(off_pull+0.014)} {b2+0.3u+toff} {-(1-coarse)*off_pull} {b3+2n} 0 {b3+0.3u} 0
-+ {b3+0.302u} {-(1-coarse)*(on_pull-0.006)} {b3+0.3u+2*ton} {-(1-coarse)*(on_pull+0.002)}
++ {b2+0.302u} {-(1-coarse)*(off_pull+0.014)} {b2+0.3u+toff} {-(1-coarse)*(off_pull-0.002)} {b3+2n} 0 {b3+0.3u} 0
++ {b3+0.302u} {-(1-coarse)*(on_pull-0.008)} {b3+0.3u+2*ton} {-(1-coarse)*(on_pull+0.002)}
 + {b4+2n} {-(1-coarse)*0.15} {b4+0.3u} {-(1-coarse)*0.15} {b4+0.302u} {-(1-coarse)*(off_pull+0.014)}
-+ {b4+0.3u+2*toff} {-(1-coarse)*off_pull})
++ {b4+0.3u+2*toff} {-(1-coarse)*(off_pull-0.002)})
 
 .save v(up) v(dn) v(vcmd) v(vsns)
 
@@ -43,12 +44,12 @@ vsecond cmd_src fs pwl(0 0 {a1} 0 {a1+2n} 0 {a1+0.3u} 0 {a1+0.302u} {(1-coarse)*
 * find every edge roughly
 * A 100 ns step limit holds, because each edge is read at the flag's own switching, which
 * the truncation error control resolves, and the error is linear in time between steps.
-tran 10n 20.2u 0 100n
+tran 10n 38.6u 0 100n
 let error = v(vcmd)-v(vsns)
 meas tran c1 when v(up)=vhalf rise=1 td=1.5u
-meas tran c2 when v(up)=vhalf fall=1 td=5.5u
-meas tran c3 when v(dn)=vhalf rise=1 td=11u
-meas tran c4 when v(dn)=vhalf fall=1 td=15u
+meas tran c2 when v(up)=vhalf fall=1 td=9.5u
+meas tran c3 when v(dn)=vhalf rise=1 td=20.2u
+meas tran c4 when v(dn)=vhalf fall=1 td=28.2u
 meas tran e1 find error at=c1
 meas tran e2 find error at=c2
 meas tran e3 find error at=c3
@@ -91,8 +92,8 @@ meas tran x6 find reverse at=s6
 meas tran x7 find reverse at=s7
 meas tran x8 find reverse at=s8
 
-* Near its trip and release the comparator sits at a fold, where the lag read on a ramp
-* grows as the rate to the power 2/3. The static point is extrapolated from both rates.
+* Below its latch point the comparator lags a ramp by a delay, so the lag read on a ramp
+* grows as the rate. The static point is extrapolated from both rates.
 let k = 2^(-lag_power)/(1-2^(-lag_power))
 let trip_push_mv = 1000*(x3-k*(x1-x3))
 let release_push_mv = 1000*(x4-k*(x2-x4))
