@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 .SECONDEXPANSION:
 
-.PHONY: main test pytest signoff standin plots layout model crossings trip300 hysteresis delay3sigma cmin cmin_solve shortfiring shortfiring3 rates lod clean
+.PHONY: main test pytest signoff standin plots layout model crossings trip300 hysteresis delay3sigma cmin cmin_solve shortfiring shortfiring3 rates margin lod clean
 
 # whole macro in the buck bench at typical
 main: model
@@ -122,6 +122,12 @@ RATE_CORNERS ?= tt
 rates: layout model
 	$(SIGNOFF) sim $(CONFIG) trip delay --corner $(RATE_CORNERS) --samples 0 --at hys=1 --at level=0.5,1.3 \
 	  --at rate=2k,1k --out build/rates -j $(JOBS) || test $$? -eq 1
+
+# mismatch rows of the drive and wake benches and the margin rows below the stated minimum, outside CI
+MARGIN := sweeps/margin.toml
+
+margin: layout model
+	$(SIGNOFF) sim $(MARGIN) drive wake system --out build/margin -j $(JOBS) || test $$? -eq 1
 
 # level shifter threshold and comparator delay with and without the drawn diffusion lengths, outside CI
 LOD_RUNS ?= build/lod/runs

@@ -1215,3 +1215,212 @@ gives the samples that finished.
 Mean + 3 sigma is above the 50 ns aimed for, and single samples pass 50 ns.
 The binding row judges the nominal part, which reads 45.5 and 48.5 ns at
 1.3 V.
+
+Level shifter with centred steps
+--------------------------------
+
+Steps on the floor of their bands
+  With ten equal segments a side, steered one for HYS0 and two for HYS1,
+  the steered hysteresis was 10, 20 and 30 mV, the floor of each band, so
+  a total inside the band needed the comparator's own hysteresis. At
+  ff_hot the own hysteresis was about zero, and setting 1 read 9.94 mV
+  (push, 1.3 V, revision 3e34d7d).
+
+  Each side is now nine full segments and two half segments, ten sixths of
+  the master unit as before, so the window does not move. One half segment
+  leaves the tap at any setting above 0, which gives 15, 25 and 35 mV. A
+  half segment is two six-unit stacks in series in one well, which keeps
+  the master unit's geometry, and it carries 0.507 of a full segment at
+  every corner (5.01 against 9.86 mV at ss_cold, 5.27 against 10.37 mV at
+  ff_hot, level shifter extracted). Its steering gate is the NAND of the
+  two HYS steering gates' outputs, drawn like them as a three-finger strip
+  a type. The netlist writes a stack, a switch pair, a segment, a half
+  segment and a steering gate once, and LVS matches the hierarchy.
+
+  Shift bench, level shifter extracted, nominal, levels 0.5 and 1.3 V
+  (``signoff run signoff/level_shift.toml``):
+
+  ========  ===========  ===========  ======================================
+  Corner    Full step    Half step    Steered at settings 1, 2 and 3
+  ========  ===========  ===========  ======================================
+  tt        10.28 mV     5.24 mV      15.52, 25.80 and 36.08 mV
+  ss_cold   9.86 mV      5.01 mV      14.86, 24.72 and 34.58 mV
+  ff_hot    10.36 mV     5.26 mV      15.62, 25.97 and 36.33 mV
+  ========  ===========  ===========  ======================================
+
+  Push and pull agree within 0.01 mV. With 30 samples the steered part
+  reads 13.50 to 16.70, 22.12 to 28.11 and 31.33 to 38.98 mV at mean ±
+  3 sigma. The level shifter's own configuration holds it within 11 to 17,
+  21 to 27 and 31 to 37 mV at every corner and both levels, the bands of
+  the settings narrowed by the own hysteresis that the comparator may
+  keep (-1 to 3 mV).
+
+Half segment rows beside the tap tracks
+  With 26 rows the array reaches past the divider's tap tracks, which
+  cross the metal4 buses on metal3. A switch pair on row 23 would put a
+  pad under one of them. Row 23 is therefore an upper half-segment row,
+  which has no switch pair.
+
+CMDD wiring and the pull delay
+  The longer buses first raised the wiring on CMDD, the pull comparator's
+  moving tap, from 54.5 to 61.1 fF, because its bus ran between the SNSU
+  and VSS buses at 0.5 um spacing. The pull detection delay at ss_cold
+  rose to 49.26 ns at 1.3 V and 49.82 ns at 1.4 V (latch-point
+  comparator, delay bench, core extracted). CMDD now takes the first bus
+  with 2 um of space beside it, which gives 45.5 fF and 48.70 and
+  49.28 ns on that comparator.
+
+Model hysteresis
+  The model steers step × (HYS0 + 2 × HYS1) + half step × (HYS0 or HYS1),
+  with both steps fitted by least squares from the shift bench's three
+  settings, rather than one step per setting fitted at setting 3, which
+  gave 11.7 mV at setting 1. At setting 1 the law gives 19.44, 19.42 and
+  15.63 mV at tt, ss_cold and ff_hot (model bench on revision 2cc66b6,
+  whose fit included the latch-point comparator's own hysteresis). The
+  model's trip bench read 1.2 to 1.6 mV below its own law, because that
+  bench then extrapolated with the 2/3 law of a fold while the model lags
+  linearly.
+
+Comparator below its latch point
+--------------------------------
+
+Own hysteresis set by the loads' mismatch
+  The cross-coupled load sat at its latch point (cross devices 8 to 10%
+  wider than their diodes), so the mismatch of its small dm-side devices
+  set each part's own hysteresis: -0.4 to 21.5 mV at ss_cold in 30
+  samples. The cross device on dp (xmxp) is now 0.42/1.75, 0.8 of the dm
+  diode, while the cross device on dm keeps 1.08 of the dp diode, so the
+  loop gain is 0.86 by size, less the pair's drain conductance, and the
+  load stays below its latch point. The growing trip stays on the large
+  dp-to-dm mirror. The release fell by 12 to 20 ns, because dm no longer
+  holds itself up once the error falls back (step back from 50 mV beyond
+  the trip to zero error: 44.4 to 66.4 ns against 57.8 to 78.4 ns).
+
+Gain stage at the balance
+  A gain stage of dm diode copies against one bias unit, which trips at
+  the preamp's balance, was drawn with twenty long load units (loop gain
+  0.44). Every load unit's offset then reaches the input, so the units
+  had to be long, and dm had to climb from 0.07 V, where it rests, to the
+  balance at about 0.75 V at ss_cold, where the latch-point gain device
+  trips near 0.45 V. The whole macro's detection delay rose to 52.5 to
+  76.2 ns and the trip sigma to 11.4 to 12.6 mV, so the stage was not
+  kept. With short units (0.42/0.35) the delay was 21.9 to 30.5 ns but
+  the trip spread by about 25 mV sigma. The gain stage is therefore still
+  the short device against one bias unit, which trips near its threshold
+  (runs/own_hysteresis.rst, attempts 4 to 7).
+
+Dummy gates on the preamp nodes
+  With each load unit's dummy gate tied to its drain, nine dummy gates sat
+  on dp and on dm, and the comparator alone took 77.9 ns against 68.6 ns
+  with them held at VSS. A dummy held at VSS has its source and drain on
+  one net, so the schematic must list it for LVS to match.
+
+Trip read behind a slow comparator
+  With less gain near its trip, the comparator lagged the trip bench's
+  first ramp (25 mV/us) by up to 9 mV on the pull side at ff_hot and
+  1.3 V, so the slow ramps began past the trip and read 4.39 mV of own
+  hysteresis there. The first pass of the trip and delay benches now
+  ramps at 12.5 mV/us, where the same case lags by 1.2 mV, the slow ramps
+  start 8 mV short of each trip, and each release ramp ends 2 mV past the
+  release that the first pass found, where before a release on the
+  half-rate ramp could come after its end. Below the latch point the lag
+  grows as the rate, so both benches extrapolate linearly (``lag = 1``).
+  Halving the rate moved every trip and release by 0.14 mV or less at
+  every corner and both levels (setting 0, core extracted).
+
+Setting 1 by default, ripple crossings and the output capacitor
+----------------------------------------------------------------
+
+Setting 1 as the default
+  Every bench now runs at setting 1 (``benches/macro.inc``), so the
+  locked hysteresis stretch rows are read at setting 1, and the setting 1
+  rows share their runs. The rows that need another setting name it in
+  their ``at``: the own hysteresis rows (setting 0), the rows of settings
+  2 and 3, and the two margin rows below the stated minimum output
+  capacitance (5.6 and 6.8 nF), which keep setting 0, where they were run
+  before.
+
+Ripple crossing bench
+  ``benches/ripple.sp`` holds VSNS at the level through the sense line of
+  the trip bench with the buck's switching ripple in series (a 20 mV
+  peak-to-peak, 5 MHz triangle built from breakpoints), and IOUT on its
+  own node. VCMD moves in 0.5 us to 50 mV of error, ramps at 10 mV/us to
+  140 mV and back to 50 mV, returns to zero, and then does the same on
+  the pull side. 140 mV is the highest trip that the trip rows allow plus
+  half the ripple, and 50 mV lies below the setting 3 release less half
+  the ripple. ``arnbb/ripple.py`` counts the rising edges of UP while the
+  command stands above its resting level and of DN while it stands
+  below, and counts every other edge after the first crossing has started
+  as a wrong firing. Edges during wake-up are printed apart and judged by
+  the wake rows.
+
+  On the latch-point comparator and the ten-segment level shifter
+  (revision 3e34d7d with the new benches, core extracted), push and pull
+  firings a crossing were:
+
+  ==============  =========  =========
+  Corner, level   Setting 0  Setting 1
+  ==============  =========  =========
+  tt, 0.5 V       3 and 3    1 and 1
+  tt, 1.3 V       2 and 2    1 and 1
+  ss_cold, 0.5 V  2 and 2    1 and 1
+  ss_cold, 1.3 V  1 and 2    1 and 1
+  ff_hot, 0.5 V   7 and 7    1 and 1
+  ff_hot, 1.3 V   5 and 6    1 and 1
+  ==============  =========  =========
+
+  At setting 0 the comparator holds no hysteresis against the ripple and
+  fires once per ripple period while the error passes its trip. Halving
+  the ramp rate to 5 mV/us at ff_hot and 1.3 V raised the setting 0 count
+  to 12 and 13, while setting 1 still fired once on each side. The first
+  firing comes 1.6 to 3.7 mV before the static trip, because the divider
+  taps filter most of the 5 MHz ripple. The rows on the present circuits
+  are in the README.
+
+Wake-up at the ends of the output range
+  At ff_hot and 0.5 V the ripple bench showed a full-swing UP pulse of
+  about 9 ns at 0.60 us, during wake-up with the error at zero, with the
+  ripple at settings 0 and 1 and without it at setting 1 (latch-point
+  comparator). The wake bench at ff_hot then gave 3 misfires of 3 at
+  0.5 V (error 0 and ±60 mV) and none at 1.3 V. The locked wake rows run
+  at 0.9 V only. The row ``wakeup_quiet_ripple`` runs the wake bench at
+  0.5 and 1.3 V with the ripple at every corner.
+
+Buck bench at a larger capacitor
+  The load stays at 5.3 kOhm and L scales with C (``benches/buck.inc``),
+  so √(LC) grows in proportion to C. Every LC time of
+  ``benches/system.sp`` (the step, the step back and the stop time)
+  scales by C / 4.7 nF, and one parameter, ``cbuck``, sets the capacitor
+  of every function row. The 2 ns step limit and the 2 ns command edges
+  stay, because they resolve the comparator and the driver, so a run
+  costs about C / 4.7 nF times as much. ``make standin`` runs the ideal
+  stand-in at 4.7 and 10.3 nF with the same scaling:
+
+  ===================  ==================  ==================
+  Capacitor, current   Step up             Step down
+  ===================  ==================  ==================
+  4.7 nF, 9.0 mA       clean, 12.4 mV      clean, -16.1 mV
+  4.7 nF, 11.4 mA      clean, 20.6 mV      clean, -16.9 mV
+  10.3 nF, 9.0 mA      clean, -26.9 mV     clean, 12.3 mV
+  10.3 nF, 11.4 mA     clean, -26.0 mV     clean, 15.6 mV
+  ===================  ==================  ==================
+
+  The 4.7 nF figures are those of the first stand-in run, and both steps
+  stay clean at 10.3 nF, so the bench values hold at the larger
+  capacitor.
+
+Minimum output capacitance without a fixed point
+  The minimum was first solved with t taken as before, the excursion past
+  the release point (the swing past zero error plus the release point)
+  times C over the nominal current. C then cancels, and a fixed point
+  needs the excursion at or below (W − S) × I_nominal / I, 83.7 mV at
+  setting 1 on the push side of the latch-point comparator, while the
+  release point alone is 89.9 mV and the swing past zero grows with C
+  (5 to 20 mV between 10 and 12.3 nF). That t counts the buck's own
+  return of the output to the command, which no source charge causes, so
+  the iteration from 10 nF ran away at every setting. t is now the charge
+  that the nominal source delivers after the error has crossed its
+  release point, read across the buck bench's trace resistor from the
+  crossing until the flag has fallen and the switch has opened, over the
+  nominal current. I × t is then that charge scaled to the current at
+  +3 sigma, and the fixed point exists.
