@@ -103,14 +103,14 @@ cmin_solve:
 	  --out $(CMIN_OUT)/system
 
 # short firings with mismatch at the stated minimum output capacitance of the default setting, outside CI
-CMIN_DEFAULT ?= 10.3n
+CMIN_DEFAULT ?= 8.6n
 
 shortfiring: layout
 	$(SIGNOFF) sim $(SWEEPS) system --corner ss_cold,ff_hot --samples 30 --at hys=1 --at cbuck=$(CMIN_DEFAULT) \
 	  --at cmd_from=0.9 --at cmd_to=1.02,0.78 --at back=1 --at ripple=0 --out build/shortfiring -j $(JOBS) || test $$? -eq 1
 
 # short firings at the largest setting and its minimum output capacitance, outside CI
-CMIN_LARGEST ?= 10.3n
+CMIN_LARGEST ?= 10.1n
 
 shortfiring3: layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt,ss_cold,ff_hot --at hys=3 --at cbuck=$(CMIN_LARGEST) \
@@ -135,8 +135,8 @@ LOD_RUNS ?= build/lod/runs
 lod:
 	$(PYTHON) -m arnbb.lod --copy build/lod/project --runs $(LOD_RUNS)
 
-# buck bench with the ideal enhancer at both current extremes, at 4.7 nF and at 10.3 nF
-STANDIN_RUNS := $(foreach capacitance,4.7 10.3,$(foreach current,9.0 11.4,build/standin/standin_$(capacitance)nf_$(current)ma.dat))
+# buck bench with the ideal enhancer at both current extremes, at 4.7 nF and at the bench capacitor
+STANDIN_RUNS := $(foreach capacitance,4.7 8.6,$(foreach current,9.0 11.4,build/standin/standin_$(capacitance)nf_$(current)ma.dat))
 
 standin:
 	mkdir -p build/standin

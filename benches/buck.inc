@@ -2,7 +2,8 @@
 * The modulator is not part of the IP, so it is ideal. L is chosen so that the
 * inductor gains the load change while the enhancer slews the output, and it
 * scales with the output capacitor to keep that balance and a Q of 10.
-.param cbuck=4.7n rload=5.3k
+* C is above the stated minimum output capacitance of setting 1, the default.
+.param cbuck=8.6n rload=5.3k
 
 * switch node: command fed forward plus slow trim, limited to the rails
 bswitch sw 0 v = max(0, min(3.6, v(cmd_src) + v(trim)))

@@ -1,7 +1,7 @@
 arnbb envelope record on the model
 .include macro.inc
 .include buck.inc
-.param enhancer=1 cbuck=7.2n
+.param enhancer=1
 
 * 5 MHz envelope edges: each transition is a 120 ns raised cosine
 .func edge(start) {time < start ? 0 : time > start+120n ? 1 : 0.5-0.5*cos(pi*(time-start)/120n)}

@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 
 * both current extremes at the bench's first capacitor and at the stated minimum of setting 1
-foreach capacitance 4.7 10.3
+foreach capacitance 4.7 8.6
   let stop = 53e-6*$capacitance/4.7
   foreach current 9.0 11.4
     alterparam cbuck = {$capacitance*1e-9}

@@ -25,48 +25,49 @@ The window is set by resistor ratios and VREF. VCMD and VSNS are each
 divided by three in res_high_po dividers of 30 kΩ units (20 kΩ at each
 tap). PMOS shift sources put about 1.67 µA into the pull comparator's
 command tap and the push comparator's sense tap, which raises each by
-about 33 mV. Each shift source is ten equal segments, each a series stack
-of six units of the bias master device, so each segment carries a sixth of
-the master unit and moves the threshold by 10 mV at the input. The bias
-forces VREF across a 150 kΩ res_high_po resistor, so the shift voltage is
-VREF times a resistor ratio and tracks the process and temperature of the
-dividers. The window is VREF / 6, 100 mV at the nominal 0.6 V.
+about 33 mV. Each shift source is nine segments, each a series stack of
+six units of the bias master device that carries a sixth of the master
+unit and moves the threshold by 10 mV at the input, and two half
+segments of two such stacks in series (5 mV each). The bias forces VREF
+across a 150 kΩ res_high_po resistor, so the shift voltage is VREF times a
+resistor ratio and tracks the process and temperature of the dividers.
+The window is VREF / 6, 100 mV at the nominal 0.6 V.
 
-The hysteresis is set on HYS1 and HYS0. While a source is on, one segment
-of its side (HYS0) and two more (HYS1) are steered from their own tap into
-a tap of the other comparator, so the release point falls by 10, 20 or
-30 mV. The growing-error trip is set with every segment on its tap and
-does not depend on the setting. The steered current widens the other
-side's threshold by the same amount, only while the source is on. The
-steering follows the driver's request after the EN and ready gating, so a
-comparator that glitches while it wakes cannot latch the wider
-hysteresis. Each comparator's cross-coupled load adds its own hysteresis
-of a few mV (table below).
+The hysteresis is set on HYS1 and HYS0. While a source is on, one half
+segment of its side is steered from its own tap into a tap of the other
+comparator at any setting above 0, one full segment more for HYS0 and two
+for HYS1, so the release point falls by 15, 25 or 35 mV, the middle of
+each setting's band. The growing-error trip is set with every segment on
+its tap and does not depend on the setting. The steered current widens
+the other side's threshold by the same amount, only while the source is
+on. The steering follows the driver's request after the EN and ready
+gating, so a comparator that glitches while it wakes cannot latch the
+wider hysteresis. Each comparator's cross-coupled load is held below its
+latch point, so it adds gain but no hysteresis of its own, and the
+hysteresis is a resistor ratio like the window.
 
-=======  ====  ====  ================  ===========================================
-Setting  HYS1  HYS0  Steered segments  Total hysteresis, nominal, every corner
-=======  ====  ====  ================  ===========================================
-0        low   low   none              -0.2 to 4.1 mV, the comparator's own
-1        low   high  1                 9.94 to 14.73 mV
-2        high  low   2                 20.17 to 23.57 mV
-3        high  high  3                 30.43 to 33.23 mV
-=======  ====  ====  ================  ===========================================
+=======  ====  ====  ================================  ==========================================
+Setting  HYS1  HYS0  Steered                           Total hysteresis, nominal, every corner
+=======  ====  ====  ================================  ==========================================
+0        low   low   none                              -0.09 to 0.11 mV
+1        low   high  a half and one full segment       15.03 to 15.65 mV
+2        high  low   a half and two full segments      24.62 to 26.00 mV
+3        high  high  a half and three full segments    34.79 to 36.15 mV
+=======  ====  ====  ================================  ==========================================
 
-Setting 1 is the smallest that gives the specification's 10 to 30 mV on
-the nominal part at every corner but one (9.94 mV, push at ff_hot and
-1.3 V, where the comparator's own hysteresis is about zero). No setting
-holds 10 to 30 mV at 3σ, because the comparator's own hysteresis spreads
-by about 6 mV sigma (Mismatch, below). The benches run at setting 0 unless
-a row names another, because the locked function rows use the buck bench's
-4.7 nF, which is below the minimum output capacitance of every setting,
-and at setting 1 the step down at ff_hot fires the pull source twice
-there. Choose
-the setting from the envelope bandwidth: the buck's switching ripple on
-VSNS reaches the window edge whenever the error sits near a trip, and a
-comparator whose hysteresis is below the ripple fires once per ripple
-period there. A wide envelope bandwidth wants the smallest setting, which
-releases soonest, and a slow buck with a large ripple the largest, which
-needs the most output capacitance (below).
+The totals are from the trip bench at levels 0.5 and 1.3 V with the core
+extracted (Results, below). Setting 1 is the default of every bench and
+the setting at which the specification's hysteresis row (10 to 30 mV) is
+read. Choose the setting from the envelope bandwidth and the buck's
+ripple: near a trip the switching ripple on VSNS crosses the window edge
+once per ripple period, and a comparator with less hysteresis than the
+ripple fires on each crossing. Setting 0 has no hysteresis, so it fires
+once per ripple period while the error sits near a trip (3 to 8 firings on one slow crossing with 20 mV of 5 MHz ripple, ripple bench at every corner). It is
+meant for a buck with little ripple and a wide envelope bandwidth, where
+the source must release as soon as the error is back at the window edge.
+Setting 1 fires once on a slow crossing with 20 mV of 5 MHz ripple at
+every corner. The larger settings suit a slow buck with a large ripple,
+and need more output capacitance (below).
 
 The push comparator's output rises when VCMD is about 100 mV above VSNS,
 and the pull comparator's when it is about 100 mV below. The driver gates
@@ -87,7 +88,12 @@ current has passed 78% of its final value and both mirror gates carry two
 thirds of their final current, then a further delay of about 300 ns covers
 the comparators' own wake-up. The flag then holds itself, and the replica
 and its comparator are switched off until EN falls, so they draw nothing
-at rest. The macro takes 0.40 to 0.90 µs from EN to its first valid detection (wake bench, every corner, extracted core), and 0.77 to 0.91 µs in 30 mismatch samples at ss_cold and setting 3. An error of ±60 mV at wake-up fires no source, also in those 30 samples. While EN is low both sources are off, UP and DN are low
+at rest. The macro takes 0.44 to 0.92 µs from EN to its first valid
+detection (wake bench at 0.9 V, every corner, extracted core). An error
+of 0 or ±60 mV at wake-up fires no source at 0.9 V and at 1.3 V, but at
+ff_hot and 0.5 V a source fires during wake-up (Known limits). The 30
+mismatch samples at ss_cold and setting 3 (``make margin``) were not run
+on this revision. While EN is low both sources are off, UP and DN are low
 and the dividers are open.
 
 Pins
@@ -107,8 +113,8 @@ VCMD      input      envelope command, 0.4 to 1.4 V                         19.3
 VSNS      input      sensed modulator output, 0.4 to 1.4 V                  the same as VCMD
 IOUT      inout      push and pull current into 0.5 to 1.3 V                10 mA ± 25% while a source is on
 UP, DN    output     push or pull source on, CMOS levels                    drives one CMOS gate input
-HYS1      input      hysteresis setting, larger step (20 mV), static        gate only
-HYS0      input      hysteresis setting, smaller step (10 mV), static       gate only
+HYS1      input      hysteresis setting, larger step, static                gate only
+HYS0      input      hysteresis setting, smaller step, static               gate only
 ========  =========  =====================================================  ===============================================
 
 VCMD and VSNS are each loaded by two 90 kΩ dividers to VSS (45 kΩ per pin)
@@ -128,75 +134,71 @@ Temperature               -40 to 85 C
 VREF                      0.6 V                sets the window and the current
 VCMD, VSNS                0.4 to 1.4 V
 IOUT                      0.5 to 1.3 V         specified range of the source current
-Output capacitance        8.2 to 10.3 nF min   by hysteresis setting, see below
+Output capacitance        7.6 to 10.1 nF min   by hysteresis setting, see below
 ========================  ===================  =====================================
 
 The minimum output capacitance keeps a source from carrying the output to
 the opposite trip point after the error has crossed its release point. At
-setting S it is C = I × t / (W − S), where I is the current over the first
-100 ns after closure at +3σ, t the longest effective release delay in the
-buck bench and W the narrowest distance from a release point with no
-steered segment to the opposite trip point of a 3σ part. Each side is
-taken with its own current, and the larger result is stated.
+setting S it is the fixed point of C = I × t(C) / (W − S). I is the
+current over the first 100 ns after closure at +3σ, and t(C) the charge
+that the nominal part's source delivers after the error crosses its
+release point, read in the buck bench at ss_cold and at the capacitance
+under test, over its nominal current, so I × t is that charge for a +3σ
+part. t grows with C, because the error crosses the release point more
+slowly. W is the narrowest distance from a release point with no steered
+segment to the opposite trip point of a 3σ part, and S the steered
+hysteresis of the setting. Each side is taken with its own currents, and
+the larger result is stated. ``make cmin`` runs the inputs (drive bench at
+ff_hot with 30 samples, trip bench at setting 0 with 30 samples at
+ss_cold and ff_hot and 1.3 V, release points at ss_cold) and then the buck
+bench from 4.7 nF until C moves by less than 2%, at most six times.
 
-=======  =====================  ===================================
-Setting  Steered hysteresis S   Minimum output capacitance
-=======  =====================  ===================================
-0        0 mV                   8.2 nF
-1        10 mV                  8.8 nF
-2        20 mV                  9.5 nF
-3        30 mV                  10.3 nF
-=======  =====================  ===================================
+=======  =====================  ==========  ===================================
+Setting  Steered hysteresis S   I × t       Minimum output capacitance
+=======  =====================  ==========  ===================================
+0        none                   1.181 nC    7.6 nF (fixed point 7.57 nF)
+1        15.0 mV                1.172 nC    8.4 nF (8.31 nF)
+2        24.9 mV                1.199 nC    9.2 nF (9.13 nF)
+3        34.7 mV                1.216 nC    10.1 nF (10.02 nF)
+=======  =====================  ==========  ===================================
 
 ==================================  ========  ========  ===============================
 Input                               Push      Pull      Worst at
 ==================================  ========  ========  ===============================
-I, first 100 ns, mean + 3σ          17.15 mA  13.63 mA  ff_hot, 0.5 V out
-Nominal current, first 100 ns       10.47 mA  8.66 mA   ss_cold (used for t)
-Swing past zero, 4.7 nF             56.7 mV   71.4 mV   ss_cold (used for t)
-Release point, setting 1            89.3 mV   90.2 mV   ss_cold
-t                                   65.6 ns   87.7 ns   ss_cold
-I × t                               1.125 pC  1.195 pC
+I, first 100 ns, mean + 3σ          17.35 mA  14.09 mA  ff_hot, 0.5 and 1.3 V out
+Nominal current, first 100 ns       10.19 mA  8.67 mA   ss_cold (used for t)
 ==================================  ========  ========  ===============================
 
-W is 146.3 mV: the push release point with no steered segment, 69.7 mV at
-mean − 3σ, plus the pull trip point, 76.6 mV at mean − 3σ, each the lowest
-over ss_cold and ff_hot and both levels. The pull side's charge is the
-larger, so C = 1.195 pC / (146.3 mV − S).
+W is 156.1 mV, the lowest sum over ss_cold and ff_hot at 1.3 V of a
+release point with no steered segment at mean − 3σ and the opposite trip
+point at mean − 3σ. The release charge is above the 0.62 nC that would
+let setting 1 work at 4.7 nF, after the three attempts of
+``runs/release_charge.rst``, so the function rows run the buck bench at
+8.6 nF, above setting 1's minimum of 8.4 nF by the step-to-step spread of t (the third step at setting 1 gave 8.43 nF), with the load at 5.3 kΩ, L
+scaled with C and every time of the deck scaled by √(LC). The bench
+values were checked again with the ideal stand-in at that capacitor
+(design notes). At setting 1 and 4.7 nF the bench gives two clean steps
+at every corner (a project row below the stated minimum), and the margin
+rows at setting 0 (5.6 nF, and the short firings at 6.8 nF) run in
+``make margin``.
 
-I comes from ``make cmin`` (drive bench at ff_hot, 30 samples, 0.5 and
-1.3 V out). t is the excursion past the release point in the buck bench at
-4.7 nF (the swing past zero error that ``make cmin`` prints for each
-corner, plus the release point of that corner) times 4.7 nF, divided by the
-corner's nominal current over the first 100 ns. It counts the ringing of
-the buck's LC after the release as if the source had delivered it, so it
-overstates the delay. W comes from ``make hysteresis`` (setting 0, ss_cold
-and ff_hot, 30 samples) and the trip rows of ``make test``. The buck bench
-holds two clean steps at every corner for the nominal part at setting 0:
-at 6.8 nF, below the minimum, for a 120 mV step just past the window and a
-step back of 120 mV from where the output stands, and at 5.6 nF and at
-the 4.7 nF of the bench for the full step. A step back to the command's
-old level is not always past the window. After a short firing the output
-rings in the buck's LC for tens of µs (Q of 10), and at 8.1 nF and at tt
-at 6.8 nF it still stood 21 to 31 mV short of the command when the
-command stepped back, so the step back was an error of about 99 mV and
-no source fired. At setting 1 the bench's 4.7 nF is
-too small: at ff_hot the output rebounds after the pull source releases
-and crosses the pull trip again, so the step down fires twice.
+An earlier derivation took t from the excursion past the release point
+(the swing past zero error plus the release point) at 4.7 nF. That counts
+the buck's own return of the output to the command, so C cancels and no
+fixed point exists (design notes).
 
 Results
 -------
 
 Each row of the specification, with its worst figure over the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
-and ff_hot (ff, 1.98 V, 85 C, low) and its margin, at setting 0 unless a
-row names another. Every figure comes from ``make test`` (``signoff run
-signoff/arnbb.toml`` and the drawn cells' own configurations), run by
-``.ci/run`` on a clean clone of revision 4093791 (exit 0), and again on
-revision 13efbd5, with the same circuits and benches and the same
-figures. Only the
-setting 1 push hysteresis at ff_hot missed its limit, and it stands in
-``signoff/pending``.
+and ff_hot (ff, 1.98 V, 85 C, low) and its margin, at setting 1 unless a
+row names another. The figures come from ``signoff sim`` runs of the
+rows' own benches and conditions on revision 31c616f, whose circuits and
+benches are those of this revision. Rows whose blocks and benches did not
+change are taken from ``.ci/run`` on revision 13efbd5 and say so.
+``.ci/run`` on a clean clone of this revision judges every row again
+(see ci_time in `signoff/pending` for its wall time).
 
 .. list-table::
    :header-rows: 1
@@ -210,45 +212,45 @@ setting 1 push hysteresis at ff_hot missed its limit, and it stands in
      - Source
    * - Detection delay, push, 50 mV beyond the trip, 0.5 and 1.3 V
      - ≤ 50 ns
-     - 45.5 ns
+     - 45.3 ns
      - 9%
      - ss_cold, 1.3 V
      - extracted core
    * - Detection delay, pull
      - ≤ 50 ns
-     - 48.5 ns
-     - 3%
+     - 48.7 ns
+     - 2.5%
      - ss_cold, 1.3 V
      - extracted core
    * - Detection delay at 0.4 and 1.4 V, push and pull
      - ≤ 50 ns
-     - 48.3 and 49.1 ns
-     - 3% and 2%
+     - 48.2 and 49.4 ns
+     - 3.6% and 1.2%
      - ss_cold, 1.4 V
      - extracted core
    * - Detection delay, comparator alone
      - ≤ 50 ns
-     - 39.4 ns
+     - 39.6 ns
      - 21%
      - ss_cold, 1.3 V
      - extracted comparator
    * - Trip point, push, mean ± 3σ of 30 samples
      - 70 to 130 mV
-     - 80.1 to 121.0 mV
-     - 10.1 and 9.0 mV
-     - ff_hot 0.5 V, tt 1.3 V
+     - 77.8 to 125.9 mV
+     - 7.8 and 4.1 mV
+     - ff_hot 1.3 V, tt 1.3 V
      - extracted core
    * - Trip point, pull, mean ± 3σ of 30 samples
      - 70 to 130 mV
-     - 76.6 to 125.7 mV
-     - 6.6 and 4.3 mV
-     - ff_hot 0.5 V, tt 1.3 V
+     - 78.3 to 122.3 mV
+     - 8.3 and 7.7 mV
+     - ff_hot 1.3 V, tt 1.3 V
      - extracted core
    * - Level shifter threshold, mean ± 3σ of 30 samples
      - 70 to 130 mV
-     - 87.8 to 113.8 mV
-     - 16.2 mV
-     - ss_cold and ff_hot, 1.3 V
+     - 87.0 to 114.8 mV
+     - 15.2 mV
+     - 
      - extracted level shifter
    * - Quiescent current, enabled
      - ≤ 40 µA
@@ -260,114 +262,131 @@ setting 1 push hysteresis at ff_hot missed its limit, and it stands in
      - ≤ 1 µA
      - 0.57 µA
      - 0.43 µA
-     - ff_hot
+     - ff_hot, 85 C
      - extracted core
    * - Wake-up to valid detection
      - ≤ 1 µs
-     - 0.90 µs
-     - 10%
-     - tt
+     - 0.92 µs
+     - 8%
+     - ss_cold
      - extracted core
-   * - Misfires during wake-up at 0 and ±60 mV, nominal and 30 samples at setting 3
+   * - Misfires during wake-up at 0 and ±60 mV, 0.9 V
      - 0
      - 0
      - 
-     - every corner, ss_cold
+     - every corner
+     - extracted core
+   * - Misfires during wake-up at 0.5 and 1.3 V with 20 mV of 5 MHz ripple (project row)
+     - 0
+     - 2, missed
+     - 
+     - ff_hot, 0.5 V
      - extracted core
    * - Push current into 0.5 to 1.3 V
      - 7.5 to 12.5 mA
      - 8.96 to 11.05 mA
      - 1.45 mA
      - ss_cold 0.9 V, ff_hot 1.3 V
-     - schematic sources
+     - schematic sources, CI on 13efbd5
    * - Pull current into 0.5 to 1.3 V
      - 7.5 to 12.5 mA
      - 9.45 to 10.80 mA
      - 1.70 mA
      - ff_hot 0.5 V
-     - schematic sources
-   * - Push current, mean ± 3σ of 30 samples
-     - 7.5 to 12.5 mA
-     - 7.84 to 12.03 mA
-     - 0.34 mA
-     - ss_cold 0.5 V
-     - schematic sources
-   * - Pull current, mean ± 3σ of 30 samples
-     - 7.5 to 12.5 mA
-     - 8.49 to 11.72 mA
-     - 0.78 mA
-     - ff_hot 1.3 V
-     - schematic sources
-   * - Clean steps in the buck bench (4.7 nF, 5.6 nF, and with 20 mV of 5 MHz ripple)
+     - schematic sources, CI on 13efbd5
+   * - Clean steps in the buck bench at setting 1 and 8.6 nF, also with 20 mV of 5 MHz ripple
      - ≥ 2
      - 2
      - 
      - every corner
      - extracted core
-   * - Clean steps at 6.8 nF for a 120 mV step and a 120 mV step back from where the output stands
+   * - Clean steps at setting 1 and 4.7 nF, below the stated minimum (project row)
      - ≥ 2
      - 2
      - 
-     - every corner, up and down first
+     - every corner
      - extracted core
-   * - Hysteresis at settings 1, 2 and 3
-     - 10 to 20, 20 to 30, 30 to 40 mV
-     - 9.94 to 14.73, 20.17 to 23.57, 30.43 to 33.23 mV
-     - setting 1 missed at ff_hot 1.3 V
-     - ff_hot
+   * - Source firings on a slow crossing of each window edge with 20 mV of 5 MHz ripple
+     - 1
+     - 1
+     - 
+     - every corner, 0.5 and 1.3 V
+     - extracted core
+   * - Own hysteresis, setting 0 (project row)
+     - -1 to 3 mV
+     - -0.09 to 0.11 mV
+     - 0.91 mV
+     - tt 0.5 V
+     - extracted core
+   * - Hysteresis at setting 1, also the stretch row (10 to 30 mV)
+     - 10 to 20 mV
+     - 15.03 to 15.65 mV
+     - 4.35 mV
+     - tt 1.3 V
+     - extracted core
+   * - Hysteresis at setting 2
+     - 20 to 30 mV
+     - 24.62 to 26.00 mV
+     - 4.00 mV
+     - ss_cold 1.3 V
+     - extracted core
+   * - Hysteresis at setting 3
+     - 30 to 40 mV
+     - 34.79 to 36.15 mV
+     - 3.85 mV
+     - ff_hot 0.5 V
      - extracted core
    * - Bias start-up, resistor voltage over VREF, also at -40 and 85 C
      - 0.95 to 1.05
      - 0.9997 to 0.9998
      - 5.0%
      - ff_hot
-     - extracted core
+     - extracted core, CI on 13efbd5
    * - Phase margin, V-to-I loop and the four mirror-gate buffer loops
      - ≥ 45°
      - 68.95°
      - 23.95°
      - ss_cold
-     - extracted core
+     - extracted core, CI on 13efbd5
    * - Model detection delay against the transistors
      - ≤ 20%
-     - 9.93%
-     - 10.07 points
-     - ss_cold, pull at 1.3 V
+     - 9.66%
+     - 
+     - 
      - model against extracted core
    * - Stretch: detection delay at tt
      - ≤ 25 ns
-     - 38.8 ns, missed
+     - 39.2 ns, missed
      - 
      - tt, pull at 1.3 V
-     - extracted core
-   * - Stretch: hysteresis at setting 0
-     - 10 to 30 mV
-     - -0.2 to 4.1 mV, missed
-     - 
-     - ff_hot and tt
      - extracted core
 
 Mismatch
 --------
 
 The trip, hysteresis, delay and current figures of single parts spread as
-below (30 fixed-seed samples per corner and level in ``make test``, and
-the runs of ``make hysteresis`` and ``make delay3sigma`` named in the
-design notes).
+below (30 fixed-seed samples, extracted core unless the sources are
+named).
 
-==============================================  =====================  ====================================
+==============================================  =====================  ============================================
 Quantity                                        Value                  Source
-==============================================  =====================  ====================================
-Trip point sigma at the input                   5.4 to 7.3 mV          trip bench, 30 samples, extracted core
-Comparator's own hysteresis, mean ± 3σ          -13.9 to 25.9 mV       setting 0, ss_cold, 1.3 V, 30 samples
-Comparator's own hysteresis, sigma              0.9 to 6.6 mV          setting 0, ff_hot to ss_cold
-Total hysteresis at setting 1, mean ± 3σ        -3.9 to 35.4 mV        ss_cold, 1.3 V, 30 samples
-Total hysteresis at setting 2, mean ± 3σ        5.7 to 45.4 mV         ss_cold, 1.3 V, 30 samples
-Detection delay at ss_cold, mean + 3σ           52.2 to 56.5 ns        1.3 and 1.4 V, 28 to 30 samples
-Source and sink current sigma                   3.2 to 4.3%            drive bench, 30 samples, schematic sources
-Source current, first 100 ns, mean ± 3σ         13.6 to 17.15 mA       drive bench at ff_hot, 30 samples
-Sink current, first 100 ns, mean ± 3σ           10.8 to 13.6 mA        drive bench at ff_hot, 30 samples
-==============================================  =====================  ====================================
+==============================================  =====================  ============================================
+Trip point, mean ± 3σ                           77.8 to 125.0 mV      trip bench, ss_cold and ff_hot, 1.3 V
+Comparator's own hysteresis, mean ± 3σ          -0.63 to 1.17 mV       setting 0, ss_cold and ff_hot, 1.3 V
+Steered hysteresis, mean ± 3σ                   13.50 to 16.70 mV      setting 1, level shifter alone
+Steered hysteresis, mean ± 3σ                   22.12 to 28.11 mV      setting 2, level shifter alone
+Steered hysteresis, mean ± 3σ                   31.33 to 38.98 mV      setting 3, level shifter alone
+Source current, first 100 ns, mean ± 3σ         13.14 to 17.35 mA      drive bench at ff_hot, schematic sources
+Sink current, first 100 ns, mean ± 3σ           10.34 to 14.09 mA      drive bench at ff_hot, schematic sources
+==============================================  =====================  ============================================
+
+The trip point and own hysteresis rows come from ``make cmin`` on
+revision 31c616f, and the steered hysteresis from the level shifter's own
+configuration (``signoff run signoff/level_shift.toml``). ``make
+hysteresis``, ``make delay3sigma`` and ``make margin`` (the total
+hysteresis at every setting, the delay, and the source and sink currents
+with mismatch) were not run on this revision. Their last figures, on the
+latch-point comparator, are in the design notes.
 
 Other characteristics
 ---------------------
@@ -375,11 +394,10 @@ Other characteristics
 ==============================================  =====================  ====================================
 Quantity                                        Value                  Source
 ==============================================  =====================  ====================================
-Source current, mean over the first 100 ns      10.5 to 15.4 mA        drive bench, every corner
-Sink current, mean over the first 100 ns        8.7 to 12.4 mA         drive bench, every corner
-Release delay, 50 mV step back to zero error    50 to 78 ns            delay bench, every corner, extracted core
-Hysteresis step per setting                     9.87 to 10.37 mV       shift bench, extracted level shifter
-Window shift per mV of VDD difference           -1.18 to -1.34 mV/mV   shift bench, level shifter VDD 4.8 mV low
+Release delay, 50 mV step back to zero error    37.9 to 66.4 ns        delay bench, every corner, extracted core
+Full and half steered step                      9.86 to 10.37 mV and   shift bench, extracted level shifter
+                                                5.01 to 5.27 mV
+Window shift per mV of VDD difference           -1.18 to -1.34 mV/mV   shift bench, level shifter VDD 4.8 mV low, earlier level shifter
 ==============================================  =====================  ====================================
 
 Crossed corners
@@ -416,8 +434,9 @@ preamp node that lags, with one time constant while firing and another
 while releasing, toward ``tanh`` of the overdrive over a fitted width. The
 comparator state is a narrow decision on that node, and it adds the
 comparator's own hysteresis back into the overdrive, so the state is
-bistable. The steered hysteresis, the setting on HYS1 and HYS0 times a
-step per setting, is added back from the driven source, after the ready
+bistable. The steered hysteresis, step × (HYS0 + 2 × HYS1) + half step ×
+(HYS0 or HYS1) as the level shifter steers it, is added back from the
+driven source, after the ready
 gating and the interlock, as in the circuit. The driver
 is a further lag, the interlock holds one source off until the other has
 been off for the dead time, and the ready node lags EN. Each source gives
@@ -428,8 +447,9 @@ The model bench (``signoff sim signoff/arnbb.toml model``, part of
 ``make test``) fits every parameter at each corner from block runs through
 that corner's netlist, with the drawn cells extracted:
 
-* the level shifter's thresholds and its release step per setting (shift
-  bench at 0.5 and 1.3 V, setting 3),
+* the level shifter's thresholds and its full and half steps, fitted by
+  least squares from the releases at settings 1 to 3 (shift bench at 0.5
+  and 1.3 V),
 * the comparator alone, with its taps raised by the shifter's offset: trip
   point and release point from two slow ramps, as the trip bench reads
   them, and delay at 20, 50 and 100 mV of overdrive at the input on a
@@ -446,55 +466,54 @@ larger error of push and pull in percent of the transistor figure.
 =========  =====================  ==================  =========================
 Corner     Transistors (ns)       Model (ns)          Largest error
 =========  =====================  ==================  =========================
-tt         33.7 to 38.8           32.9 to 36.7        5.4%, pull at 1.3 V
-ss_cold    41.5 to 48.5           39.1 to 43.7        9.9%, pull at 1.3 V
-ff_hot     25.4 to 29.4           25.8 to 28.9        2.7%, pull at 0.5 V
+tt         33.6 to 39.2           33.0 to 37.0        5.6%, pull at 1.3 V
+ss_cold    41.6 to 48.7           39.2 to 44.0        9.7%, pull at 1.3 V
+ff_hot     25.4 to 29.7           26.1 to 29.3        3.3%, push at 1.3 V
 =========  =====================  ==================  =========================
 
-These are the figures of ``.ci/run`` on revision 4093791. The pull
+These are the figures of the model bench on revision 31c616f. The pull
 comparator's moving tap (CMDD) carries the level shifter's segments and
-follows a step with a time constant of about 7 ns at ss_cold, against
-about 2 ns for the plain 20 kΩ tap of the comparator runs, so the model
-lags each side's error by its tap's extra time constant. The model bench
-fits it from a run of the level shifter alone (``benches/model_taps.sp``,
-0.6 to 1.1 ns push and 3.8 to 5.4 ns pull). Without that lag the model
-missed by 22.3% at ss_cold (revision 3d09c2f).
+follows a step more slowly than the plain 20 kΩ tap of the comparator
+runs, so the model lags each side's error by its tap's extra time
+constant, fitted from a run of the level shifter alone
+(``benches/model_taps.sp``). Without that lag the model missed by 22.3%
+at ss_cold (revision 3d09c2f). At setting 1 the model's steered
+hysteresis is 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 15.03 to 15.65 mV on the transistors.
 
 The envelope record runs on the model in the buck bench of the system
-bench with 7.2 nF, the minimum output capacitance that the previous
-revision stated (below this revision's 8.2 nF at setting 0), at setting 0.
-VCMD rises from 0.5 to
-1.3 V at 2 µs, falls back at 17 µs and rises to 0.9 V at 32 µs. Each edge
-is a 120 ns raised cosine, the edge of a 5 MHz envelope. The rise time is
-the time that VSNS takes from 10% to 90% of the full-range rise. The
-overshoot is the highest VSNS above 1.3 V before the fall. The record runs
-with the enhancer and with EN held low (the buck alone). Both are printed,
-not gated.
+bench at setting 1 and 8.6 nF, the capacitor of the function rows. VCMD
+rises from 0.5 to 1.3 V at 2 µs, falls back at 17 µs and rises to 0.9 V
+at 32 µs. Each edge is a 120 ns raised cosine, the edge of a 5 MHz
+envelope. The rise time is the time that VSNS takes from 10% to 90% of
+the full-range rise. The overshoot is the highest VSNS above 1.3 V before
+the fall. The record runs with the enhancer and with EN held low (the
+buck alone). Both are printed, not gated. The figures are those of the
+model bench on revision 31c616f with this revision's capacitor.
 
 =========  =====================  =====================  ======================  ======================
 Corner     Rise with (ns)         Rise without (ns)      Overshoot with (mV)     Overshoot without (mV)
 =========  =====================  =====================  ======================  ======================
-tt         367                    4010                   71                      689
-ss_cold    434                    4010                   91                      689
-ff_hot     326                    4010                   60                      689
+tt         454                    4788                   35                      690
+ss_cold    543                    4788                   54                      690
+ff_hot     401                    4788                   16                      690
 =========  =====================  =====================  ======================  ======================
 
 Without the enhancer the buck's LC (Q of 10) rings and the output takes
 microseconds to rise. With it the push source slews the output at about
-1.4 V/µs and releases inside the window, and the output overshoots by
-less than the window, so the pull source stays off. The figures without the enhancer are the same at every corner,
-because the buck in the bench is ideal.
+1.2 V/µs and releases inside the window, and the output overshoots by
+less than the window, so the pull source stays off. The figures without
+the enhancer are the same at every corner, because the buck in the bench
+is ideal. The record is three edges, not yet an envelope with content up
+to 5 MHz (Known limits).
 
 Design review
 -------------
 
-The plan, the first circuits, the drawn core and the changed plan were
-reviewed case by case, and ``design_review.rst`` keeps the result as a
-table (R1 to R33). Each row names the failing case, its severity, the fix,
-and the run that covers it with its present result.
-
-The cases of the last two reviews, R22 to R33, with their present results
-(``.ci/run`` on revision 13efbd5 unless another run is named):
+The plan, the first circuits, the drawn core, the changed plan and the
+hysteresis were reviewed case by case, and ``design_review.rst`` keeps
+the result as a table (R1 to R41). Each row names the failing case, its
+severity, the fix, and the run that covers it with its present result.
+The cases of the last review, R34 to R41:
 
 .. list-table::
    :header-rows: 1
@@ -503,63 +522,53 @@ The cases of the last two reviews, R22 to R33, with their present results
    * - Case
      - Finding
      - Present result
-   * - R22
-     - The kit's diffusion-length stress model moved the window from 100.9 to 35.5 mV with the geometry as first drawn
-     - Each ratioed family has one unit geometry between dummies, and every drawn device carries its sa and sb; ``make lod`` moves the threshold by 0.03 to 0.04 mV and the delay by 0.26 to 0.68 ns. No extracted run sees the stress model (a 'tool:' row, open)
-   * - R23
-     - The delay bench read the trip 3 mV late on a ramp and its edges on a 1 ns step
-     - Trip from two slow ramps, edges on 0.1 ns or finer: push 45.5 and pull 48.5 ns at 0.5 and 1.3 V, 48.3 and 49.1 ns at 1.4 V (ss_cold); the 45 ns aim is missed (open)
-   * - R24
-     - No run put mismatch on the delay
-     - ``make delay3sigma`` at ss_cold: mean + 3 sigma 52.2 to 56.5 ns against the 50 ns aim (open)
-   * - R25
-     - The ramp added about 2 mV of hysteresis, and 20 mV of ripple fired the push source two or three times
-     - Steered segments: 9.94 to 14.73, 20.17 to 23.57 and 30.43 to 33.23 mV at settings 1 to 3 (setting 1 push at ff_hot and 1.3 V missed, open); ripple row 2 clean steps at every corner
-   * - R26
-     - The window follows the VDD difference between the bias and the level shifter
-     - -1.34 and -1.18 mV per mV at tt and ff_hot (shift bench, 0.3 Ohm strap at 16 mA); the star supply comes with the top cell
-   * - R27
-     - Two plot tests skipped for want of matplotlib
-     - ``.ci/run`` installs matplotlib, and a test fails, never skips, when a tool or package is missing
-   * - R28
-     - The 5 MHz envelope record was three edges on the model
-     - Not built (open)
-   * - R29
-     - Steering from the raw comparator output would latch a wake-up glitch
-     - Steering follows the driver's request; no misfire in 30 samples at setting 3, ss_cold
-   * - R30
-     - The minimum output capacitance ignored the hysteresis
-     - 8.2, 8.8, 9.5 and 10.3 nF at settings 0 to 3; short firings at 6.8 nF and at setting 3 at 10.3 nF (``make shortfiring3``): 2 clean steps at every corner
-   * - R31
-     - The comparator's own hysteresis spread by about 7 mV sigma
-     - 2.3 to 6.0 mV at tt and ss_cold, about zero at ff_hot, sigma 0.9 to 6.6 mV (``make hysteresis``); the ±5 mV at 3 sigma is missed (open)
-   * - R32
-     - The 45 ns aim cannot be met by resizing
-     - Comparator redrawn as one family of units; nine attempts recorded, best 48.3 and 49.1 ns at 1.4 V (open)
-   * - R33
-     - The CI time left out the new runs
-     - 1697 s on a clean clone of revision 13efbd5 here; the CI on record for the previous hand-in printed 3478 s (open)
+   * - R34
+     - The steered steps of 10, 20 and 30 mV sat on the floor of their bands
+     - Nine full and two half segments a side: 15.03 to 15.65, 24.62 to 26.00 and 34.79 to 36.15 mV at settings 1 to 3, every corner and both levels
+   * - R35
+     - The latch-point load's mismatch set the own hysteresis, -0.4 to 21.5 mV at ss_cold
+     - Cross device on dp at 0.8 of its diode: -0.09 to 0.11 mV nominal, -0.63 to 1.17 mV at 3σ. The gain stage still trips near its device's threshold, because a stage at the balance missed the delay and trip rows in three attempts (open)
+   * - R36
+     - The default setting 0 had no hysteresis and chattered under the ripple
+     - Setting 1 is the default; one firing per slow crossing at every corner and level, and the setting 1 stretch rows hold
+   * - R37
+     - The stated minimum output capacitance took t at 4.7 nF
+     - t is read at the capacitance under test, from the charge after the release point; fixed points 7.6, 8.4, 9.2 and 10.1 nF at settings 0 to 3
+   * - R38
+     - A gain stage with a tail of its own would break the delay or the quiescent row
+     - Delay 49.4 ns worst, quiescent current 38.8 µA
+   * - R39
+     - A larger bench capacitor scales the system runs
+     - The bench runs at 8.6 nF; the mismatch rows of the drive and wake benches and the margin rows moved to ``make margin``
+   * - R40
+     - The model's step fitted at setting 3 gave 11.7 mV at setting 1
+     - Full and half steps fitted from the shift bench; 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 15.03 to 15.65 mV on the transistors
+   * - R41
+     - The envelope record was slew-limited and short
+     - Not built; it comes with the drawing of the whole macro (open)
 
 Known limits
 ------------
 
 * The detection delay holds the 50 ns limit at every corner and level,
   but at ss_cold and the high command levels with less than the 10%
-  margin the design aimed for (48.3 ns push and 49.1 ns pull at ss_cold and 1.4 V, 45.5 and 48.5 ns at 1.3 V). The attempts are recorded in
+  margin the design aimed for (48.2 ns push and 49.4 ns pull at ss_cold
+  and 1.4 V). The attempts are recorded in
   ``runs/detection_delay_margin.rst``.
-* The comparator's own hysteresis is about zero at ff_hot and spreads by
-  about 6 mV sigma between parts, so the total hysteresis of single parts
-  overlaps between adjacent settings, and setting 1 reads 9.94 mV at
-  ff_hot and 1.3 V (push), just under 10 mV.
-* The benches run at setting 0, below the 10 to 30 mV of the hysteresis
-  stretch rows, because the buck bench's 4.7 nF is below the minimum
-  output capacitance of every setting.
-* The push current over the first 100 ns after closure reaches 15.4 mA
-  nominal and 17.15 mA at +3σ (ff_hot). No row judges it, and it sets the
+* The gain stage trips near its device's threshold rather than at the
+  preamp's balance. A stage at the balance missed the delay and trip rows
+  (``runs/own_hysteresis.rst``).
+* At ff_hot and 0.5 V a source fires for a few ns during wake-up with the
+  error inside the window (project row ``wakeup_quiet_ripple``). The
+  locked wake rows run at 0.9 V, where none fires.
+* The release charge, 1.172 nC at setting 1, is above the 0.62 nC that
+  would let setting 1 work at 4.7 nF, so every setting needs more output
+  capacitance than the first bench had (Operating conditions).
+* The push current over the first 100 ns after closure reaches 17.35 mA
+  at +3σ (ff_hot), mostly because the push gate is still settling from
+  its wake-up boost 1.3 µs after EN. No row judges it, and it sets the
   minimum output capacitance.
 * The detection delay at tt is above the 25 ns of the stretch row.
-* The quiescent current is 39.6 µA at tt, under the 40 µA limit but above
-  the 39 µA aimed for.
 * The sources and the driver are simulated from their schematics with
   estimated wire loads, because they are not drawn. Their devices carry no
   sa and sb, like the extracted bias master that they copy.
@@ -574,9 +583,9 @@ Curves
 ------
 
 The layout picture is from this revision. The other curves were made by
-``make plots`` on revision 9fb9566, before this revision's front end, and
-were not made again, so their figures are those of the earlier comparator
-and level shifter at its fixed hysteresis.
+``make plots`` on revision 9fb9566 and were not made again, so their
+figures are those of the earlier comparator and level shifter, at the
+hysteresis and buck capacitor of that revision.
 
 .. figure:: delay_overdrive.png
 

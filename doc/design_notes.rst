@@ -1406,8 +1406,10 @@ Buck bench at a larger capacitor
   ===================  ==================  ==================
 
   The 4.7 nF figures are those of the first stand-in run, and both steps
-  stay clean at 10.3 nF, so the bench values hold at the larger
-  capacitor.
+  stay clean at 10.3 nF. The bench now runs at 8.6 nF, the stated minimum
+  of setting 1 (below), and ``make standin`` at that capacitor gave clean
+  steps at both currents (final errors -29.6 and 7.1 mV at 9.0 mA, -28.6
+  and 9.5 mV at 11.4 mA), so the bench values hold there too.
 
 Minimum output capacitance without a fixed point
   The minimum was first solved with t taken as before, the excursion past
@@ -1424,3 +1426,35 @@ Minimum output capacitance without a fixed point
   crossing until the flag has fallen and the switch has opened, over the
   nominal current. I × t is then that charge scaled to the current at
   +3 sigma, and the fixed point exists.
+
+Minimum output capacitance at the fixed point
+  ``make cmin`` on revision 31c616f (core extracted, driver and sources
+  from their schematics) took I at +3 sigma from 30 samples at ff_hot
+  (17.35 mA push, 14.09 mA pull over the first 100 ns), the nominal
+  currents at ss_cold (10.19 and 8.67 mA), W = 156.1 mV from 30 samples at
+  ss_cold and ff_hot and 1.3 V, and the release points at ss_cold (103.6,
+  88.6, 78.6 and 68.9 mV push at settings 0 to 3). Each step ran the buck
+  bench at ss_cold and the capacitance under test:
+
+  =======  ======================================  ============  ==========
+  Setting  C under test, nF                        I × t, nC     Fixed point
+  =======  ======================================  ============  ==========
+  0        4.70, 6.87, 7.46                        1.181         7.57 nF
+  1        4.70, 7.57, 8.21, 8.43                  1.172         8.31 nF
+  2        4.70, 8.10, 9.09                        1.199         9.13 nF
+  3        4.70, 8.70, 9.90                        1.216         10.02 nF
+  =======  ======================================  ============  ==========
+
+  The pull side needs the larger C at every step. Its t grows from 75 to
+  86 ns between 4.7 nF and the fixed point, because the error crosses the
+  release point more slowly. At setting 1 the third step gave 8.43 nF and
+  the fourth 8.31 nF, so t moves by about 1.5% from step to step. The
+  minima are stated rounded up to 0.1 nF (7.6, 8.4, 9.2 and 10.1 nF), and
+  the buck bench runs at 8.6 nF, which covers the spread at setting 1.
+  Every run of the iteration gave two clean steps.
+
+Model at setting 1
+  The model bench on revision b70e982 gave a delay agreement of 5.6%,
+  9.7% and 3.3% at tt, ss_cold and ff_hot. Its steered hysteresis at
+  setting 1, read on the trip bench, is 13.8 to 14.7 mV against 15.03 to
+  15.65 mV on the transistors.

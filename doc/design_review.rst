@@ -7,10 +7,14 @@ added three cases (R11 to R13), and a review of the first circuits, made
 from their netlists, waveforms and a few mismatch runs, added R14 to R21.
 A review of the drawn core, with short runs of what a reading could not
 show, added R22 to R28, and a review of the changed plan added R29 to R33.
+A review of the hysteresis, from the netlists, benches and records of the
+front end with held-out decks run on the extracted core, and a reading of
+the plan changed after it, added R34 to R41.
 Each row keeps the failing case, its severity, what the design does about
-it, and the run that covers it with its present result. Results come from
-``signoff run signoff/arnbb.toml`` on this revision unless another run is
-named. In that run the bias, the level shifter and the comparators are
+it, and the run that covers it with its present result. Results of R34
+to R41 come from ``signoff sim`` runs of the rows' own benches on revision
+31c616f, whose circuits and benches are those of this revision, and the
+earlier rows keep the runs that they name. In that run the bias, the level shifter and the comparators are
 simulated from their extracted layouts, and the driver and the sources
 from their schematics.
 
@@ -341,3 +345,80 @@ from their schematics.
        per-setting mismatch, the 3 sigma delay and the largest setting's
        short firing are make targets.
      - CI wall time: 1697 s on a clean clone of revision 13efbd5 here (8 cores, nothing else running), within the 30 minutes; the CI on record for the previous hand-in printed 3478 s. Listed in signoff/pending.
+   * - R34
+     - The steered steps of 10, 20 and 30 mV sat on the floor of their
+       bands (10 to 20, 20 to 30, 30 to 40 mV), so a total inside the band
+       needed the comparator's own hysteresis, and setting 1 read 9.94 mV
+       at ff_hot.
+     - Serious, the setting rows fail on the nominal part
+     - Nine full and two half segments a side. One half segment is steered
+       at any non-zero setting, so the steps are 15, 25 and 35 mV. The
+       segments are written once as subcircuits and drawn in the master
+       unit's geometry.
+     - Rows hysteresis_setting1 to 3, push and pull, every corner, 0.5 and
+       1.3 V: 15.03 to 15.65, 24.62 to 26.00 and 34.79 to 36.15 mV. Level
+       shifter alone, 30 samples: steered 13.50 to 16.70, 22.12 to 28.11
+       and 31.33 to 38.98 mV at mean ± 3 sigma. ``make hysteresis`` was not
+       run on this revision (open).
+   * - R35
+     - The latch-point load's mismatch set the own hysteresis part by part
+       (-0.4 to 21.5 mV at ss_cold, 30 samples).
+     - Serious, no setting holds its band at 3 sigma
+     - The cross device on dp is 0.8 of its diode, a loop gain of 0.86 by
+       size, below the latch point. A gain stage that trips at the
+       preamp's balance was drawn and missed the delay and trip rows in
+       three attempts, so the stage still trips near its device's
+       threshold (runs/own_hysteresis.rst).
+     - Rows own_hysteresis_push and _pull, every corner and both levels:
+       -0.09 to 0.11 mV. 30 samples at ss_cold and ff_hot, 1.3 V (``make
+       cmin``): -0.63 to 1.17 mV at mean ± 3 sigma. The stage at the balance
+       is open in signoff/pending.
+   * - R36
+     - The default setting 0 had no hysteresis, and a slow crossing of a
+       trip with 20 mV of 5 MHz ripple fired a source two to four times.
+     - Serious, the product's default chattered
+     - Setting 1 is the default of every bench, and every function row runs
+       at no less than the stated minimum output capacitance of its
+       setting. A ripple bench crosses each window edge slowly with the
+       ripple on the sense line.
+     - Rows ripple_crossing_push and _pull: one firing a crossing at every
+       corner and both levels; at setting 0 3 to 8 firings a crossing. The stretch
+       rows at setting 1: 15.03 to 15.65 mV.
+   * - R37
+     - The minimum output capacitance took t at 4.7 nF, although t grows
+       with C, and stated the charge in pC.
+     - Serious, the stated minimum was below the real one
+     - The minimum is the fixed point with t read at the capacitance under
+       test. The excursion-based t counted the buck's own return to the
+       command and had no fixed point, so t is the charge that the source
+       delivers after the release point over its current.
+     - ``make cmin``: fixed points of 7.57, 8.31, 9.13 and 10.02 nF at settings 0 to 3, stated as 7.6, 8.4, 9.2 and 10.1 nF, with I × t of 1.17 to 1.22 nC on the pull side. ``make shortfiring`` (30 samples at
+       setting 1's minimum) was not run on this revision (open).
+   * - R38
+     - A gain stage with a tail of its own gets about 0.55 uA and breaks
+       the delay or the quiescent row.
+     - Serious
+     - No stage draws current at rest beyond its copy's share; the stage
+       at the balance was tried and not kept (R35).
+     - Delay rows: 49.4 ns worst (pull, ss_cold, 1.4 V). Quiescent current
+       38.8 uA at tt.
+   * - R39
+     - At a larger capacitor the buck bench's runs grow as C.
+     - Medium, the CI time
+     - Load kept, L scaled, the deck's times scaled by √(LC), the stand-in
+       repeated. The mismatch rows of the drive and wake benches and the
+       margin rows below the stated minimum moved to ``make margin``.
+     - The bench runs at 8.6 nF. see ci_time in `signoff/pending` for its wall time
+   * - R40
+     - The model's step per setting, fitted at setting 3, gave 11.7 mV at
+       setting 1.
+     - Medium
+     - The model steers step × (HYS0 + 2 × HYS1) + half step × (HYS0 or
+       HYS1), both steps fitted from the shift bench.
+     - Model row at setting 1: 9.66%. 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 15.03 to 15.65 mV on the transistors.
+   * - R41
+     - An envelope record of full-swing tones to 5 MHz is slew-limited by
+       the source, and 20 us is shorter than two LC periods.
+     - Minor
+     - The record comes with the drawing of the whole macro.
+     - Not built (open).
