@@ -1,13 +1,11 @@
 """Firing count for the ripple crossing bench"""
 
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy
 
-from arnbb.steps import WINDOW_V, BadWaveform, read_table, rising_edges
+from arnbb.steps import WINDOW_V, BadWaveform, read_table, rising_edges, run_post
 
 REST_V = 0.01
 
@@ -65,15 +63,7 @@ def report(path):
 
 
 def main(argv):
-    names = argv or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "ripple.dat")]
-    try:
-        for name in names:
-            print(f"counting firings in {name}")
-            report(name)
-    except BadWaveform as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post(argv, "ripple.dat", "counting firings", report)
 
 
 if __name__ == "__main__":

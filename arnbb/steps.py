@@ -139,16 +139,21 @@ def report(path):
     print(f"clean_steps = {sum(step.clean for step in steps)}")
 
 
-def main(argv):
-    names = argv or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / "system.dat")]
+def run_post(argv, default_file, verb, report_one):
+    """Report on each waveform file named, or on the run folder's own file."""
+    names = argv or [str(Path(os.environ.get("SIGNOFF_DIR", ".")) / default_file)]
     try:
         for name in names:
-            print(f"counting steps in {name}")
-            report(name)
+            print(f"{verb} in {name}")
+            report_one(name)
     except BadWaveform as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return run_post(argv, "system.dat", "counting steps", report)
 
 
 if __name__ == "__main__":

@@ -471,7 +471,7 @@ ss_cold    41.6 to 48.7           39.2 to 44.0        9.7%, pull at 1.3 V
 ff_hot     25.4 to 29.7           26.1 to 29.3        3.3%, push at 1.3 V
 =========  =====================  ==================  =========================
 
-These are the figures of the model bench on revision 31c616f. The pull
+These are the figures of the model bench on revision 9d7bc00. The pull
 comparator's moving tap (CMDD) carries the level shifter's segments and
 follows a step more slowly than the plain 20 kΩ tap of the comparator
 runs, so the model lags each side's error by its tap's extra time
@@ -488,7 +488,7 @@ envelope. The rise time is the time that VSNS takes from 10% to 90% of
 the full-range rise. The overshoot is the highest VSNS above 1.3 V before
 the fall. The record runs with the enhancer and with EN held low (the
 buck alone). Both are printed, not gated. The figures are those of the
-model bench on revision 31c616f with this revision's capacitor.
+model bench on revision 9d7bc00.
 
 =========  =====================  =====================  ======================  ======================
 Corner     Rise with (ns)         Rise without (ns)      Overshoot with (mV)     Overshoot without (mV)
