@@ -74,4 +74,4 @@ xmcm dm enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * OUT    3 fF     0                      0
 *
 * load loop gain by size 1.08 x 0.8 = 0.86 at every corner, less the pair's drain conductance; 30 parts at ss_cold
-* and ff_hot, 1.3 V, read an own hysteresis of -2.6 to 2.2 mV (sigma 0.14 to 0.73 mV) on the whole macro
+* and ff_hot, 1.3 V, read an own hysteresis of -0.63 to 1.17 mV at mean +/- 3 sigma on the whole macro (make cmin)
