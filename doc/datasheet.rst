@@ -197,8 +197,9 @@ row names another. The figures come from ``signoff sim`` runs of the
 rows' own benches and conditions on revision 31c616f, whose circuits and
 benches are those of this revision. Rows whose blocks and benches did not
 change are taken from ``.ci/run`` on revision 13efbd5 and say so.
-``.ci/run`` on a clean clone of this revision judges every row again
-(see ci_time in `signoff/pending` for its wall time).
+``.ci/run`` on a clean clone of revision cd87b0c with an empty HOME
+judged every row again and exited 0 in 2913 s, and its trip rows give the
+figures below.
 
 .. list-table::
    :header-rows: 1
@@ -236,15 +237,15 @@ change are taken from ``.ci/run`` on revision 13efbd5 and say so.
      - extracted comparator
    * - Trip point, push, mean ± 3σ of 30 samples
      - 70 to 130 mV
-     - 77.8 to 125.9 mV
-     - 7.8 and 4.1 mV
-     - ff_hot 1.3 V, tt 1.3 V
+     - 75.5 to 125.9 mV
+     - 5.5 and 4.1 mV
+     - ff_hot 0.5 V, tt 1.3 V
      - extracted core
    * - Trip point, pull, mean ± 3σ of 30 samples
      - 70 to 130 mV
-     - 78.3 to 122.3 mV
-     - 8.3 and 7.7 mV
-     - ff_hot 1.3 V, tt 1.3 V
+     - 77.3 to 122.5 mV
+     - 7.3 and 7.5 mV
+     - ff_hot 0.5 V, ss_cold 1.3 V
      - extracted core
    * - Level shifter threshold, mean ± 3σ of 30 samples
      - 70 to 130 mV

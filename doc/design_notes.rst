@@ -1458,3 +1458,14 @@ Model at setting 1
   9.7% and 3.3% at tt, ss_cold and ff_hot. Its steered hysteresis at
   setting 1, read on the trip bench, is 13.8 to 14.7 mV against 15.03 to
   15.65 mV on the transistors.
+
+CI time
+  ``.ci/run`` on a clean clone of revision cd87b0c with an empty HOME took
+  2913 s on 8 cores, against 1899 s on revision 3e34d7d. The rows of
+  ``signoff/arnbb.toml`` took 2506 s and its three faults 251 s. The trip
+  bench's slower first pass and wider slow ramps make each of its 204
+  runs about 35% longer, and the function rows run at 8.6 nF, which makes
+  each buck-bench run about 1.8 times as long. The mismatch rows of the
+  drive and wake benches and the margin rows below the stated minimum
+  moved to ``make margin``, which keeps the rest of the increase out. No
+  locked row was dropped, and the time stays open in signoff/pending.

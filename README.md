@@ -17,7 +17,7 @@ Both inputs are divided by three in matched res_high_po dividers. PMOS shift sou
 
 ## Results
 
-The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `signoff sim` runs of the rows' own benches and conditions on revision 31c616f, whose circuits and benches are those of this revision, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 1 unless a row names another. Rows whose blocks and benches did not change are taken from the CI run on revision 13efbd5 and say so. `.ci/run` on a clean clone of this revision judges every row again (see ci_time in `signoff/pending` for its wall time). The worst figure over corners and bench parameters is given, with its margin to the limit.
+The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `signoff sim` runs of the rows' own benches and conditions on revision 31c616f, whose circuits and benches are those of this revision, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 1 unless a row names another. Rows whose blocks and benches did not change are taken from the CI run on revision 13efbd5 and say so. `.ci/run` on a clean clone of revision cd87b0c with an empty HOME judged every row again and exited 0 in 2913 s: `signoff/arnbb.toml` ends in SIGNOFF OPEN, with every row met but the listed `wakeup_quiet_ripple` and the three planted faults caught, and the bias, comparator and level shifter configurations end in SIGNOFF PASS. The worst figure over corners and bench parameters is given, with its margin to the limit.
 
 ![The drawn core: bias (left), level shifter (middle) and comparator (right)](doc/layout.png)
 
@@ -27,8 +27,8 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Detection delay, pull, levels 0.5 and 1.3 V | ≤ 50 ns | 48.7 ns | 2.5% | ss_cold, 1.3 V | extracted core |
 | Detection delay at 0.4 and 1.4 V, push and pull | ≤ 50 ns | 48.2 and 49.4 ns | 3.6% and 1.2% | ss_cold, 1.4 V | extracted core |
 | Detection delay, comparator alone | ≤ 50 ns | 39.6 ns | 21% | ss_cold, 1.3 V | extracted comparator |
-| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 77.8 to 125.9 mV | 7.8 and 4.1 mV | ff_hot 1.3 V, tt 1.3 V | extracted core |
-| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 78.3 to 122.3 mV | 8.3 and 7.7 mV | ff_hot 1.3 V, tt 1.3 V | extracted core |
+| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 75.5 to 125.9 mV | 5.5 and 4.1 mV | ff_hot 0.5 V, tt 1.3 V | extracted core |
+| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 77.3 to 122.5 mV | 7.3 and 7.5 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
 | Threshold set by the level shifter alone, mean ± 3σ (30 samples) | 70 to 130 mV | 87.0 to 114.8 mV | 15.2 mV | | extracted level shifter |
 | Quiescent current, enabled | ≤ 40 µA | 38.8 µA | 1.2 µA | tt | extracted core |
 | Power-down current | ≤ 1 µA | 0.57 µA | 0.43 µA | ff_hot, 85 C | extracted core |
@@ -49,7 +49,7 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Phase margin, V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 68.95° | 23.95° | ss_cold | extracted core, CI on 13efbd5 |
 | Stretch: detection delay at tt | ≤ 25 ns | 39.2 ns (missed) | | tt, pull at 1.3 V | extracted core |
 
-The trip rows' figures cover 30 samples at tt at 0.5 and 1.3 V and at ss_cold and ff_hot at 1.3 V (the last two from `make cmin`); ss_cold and ff_hot at 0.5 V were not run outside CI. The own hysteresis is -0.63 to 1.17 mV at mean ± 3σ of 30 samples (ss_cold and ff_hot, 1.3 V, `make cmin`). The ripple row of the wake bench is new and fails at ff_hot and 0.5 V, where a source fires during wake-up with the error inside the window; the locked wake rows run at 0.9 V, where none fires. The detection delay holds the 50 ns limit but not the 10% margin aimed for (49.4 ns pull at 1.4 V, ss_cold), and the delay stretch row is missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
+The trip rows' figures are those of `.ci/run` on a clean clone of revision cd87b0c (exit 0, 2913 s). The own hysteresis is -0.63 to 1.17 mV at mean ± 3σ of 30 samples (ss_cold and ff_hot, 1.3 V, `make cmin`). The ripple row of the wake bench is new and fails at ff_hot and 0.5 V, where a source fires during wake-up with the error inside the window; the locked wake rows run at 0.9 V, where none fires. The detection delay holds the 50 ns limit but not the 10% margin aimed for (49.4 ns pull at 1.4 V, ss_cold), and the delay stretch row is missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
 
 ### Review of the hysteresis (R34 to R41)
 
