@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from arnbb.steps import BadWaveform, read_table, rising_edges, step_starts
+from arnbb.steps import BadWaveform, flag_threshold, read_table, rising_edges, step_starts
 
 SETTINGS = (0, 1, 2, 3)
 SIDES = ("push", "pull")
@@ -104,14 +104,15 @@ class Step:
 
 
 def released_charge(table, release_mv):
-    """Charge that each source delivers after the error has crossed its release point, in nC.
+    """Charge that each source delivers after the error has crossed its own release point, in nC.
 
     The source current is read across the bench's trace resistor from IOUT to the output node.
     It is summed from the crossing until the flag has fallen and the switch has opened."""
     time = table["time"]
-    threshold = 0.5 * float(numpy.median(table["v(vdd)"]))
-    if threshold <= 0:
-        raise BadInput("the supply column is not positive")
+    try:
+        threshold = flag_threshold(table)
+    except BadWaveform as error:
+        raise BadInput(str(error)) from None
     error = table["v(vcmd)"] - table["v(vsns)"]
     current = (table["v(iout)"] - table["v(vout)"]) / TRACE_OHM
     starts = step_starts(time, table["v(vcmd)"])
@@ -127,7 +128,7 @@ def released_charge(table, release_mv):
         fired = int(edges[0])
 
         # first crossing of the release point after the firing, then the flag's fall
-        inside = numpy.flatnonzero(sign * error[fired:] < release_mv / 1000)
+        inside = numpy.flatnonzero(sign * error[fired:] < release_mv[side] / 1000)
         if not len(inside):
             raise BadInput(f"the {side} error never came back to its release point")
         crossed = fired + int(inside[0])
@@ -195,10 +196,7 @@ def system_runner(signoff, config, corner, folder, release_mv):
             table = read_table(found[0], COLUMNS)
         except BadWaveform as error:
             raise BadInput(str(error)) from None
-        charges = {}
-        for side in SIDES:
-            charges[side] = released_charge(table, release_mv[setting][side])[side]
-        return charges
+        return released_charge(table, release_mv[setting])
     return charge_at
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from arnbb.steps import WINDOW_V, BadWaveform, read_table, rising_edges, run_post
+from arnbb.steps import WINDOW_V, BadWaveform, flag_threshold, read_table, rising_edges, run_post
 
 REST_V = 0.01
 
@@ -21,9 +21,7 @@ class Crossings:
 def count_firings(table):
     """Source firings while the command stands above its resting level, below it, and elsewhere."""
     command = table["v(vcmd)"]
-    threshold = 0.5 * float(numpy.median(table["v(vdd)"]))
-    if threshold <= 0:
-        raise BadWaveform("the supply column is not positive")
+    threshold = flag_threshold(table)
 
     # split the run by where the command stands against its resting level
     offset = command - command[0]

@@ -57,6 +57,14 @@ def read_table(path, columns=COLUMNS):
     return {name: rows[:, names.index(name)] for name in columns}
 
 
+def flag_threshold(table):
+    """Half the supply, where a CMOS flag is taken to switch."""
+    threshold = 0.5 * float(numpy.median(table["v(vdd)"]))
+    if threshold <= 0:
+        raise BadWaveform("the supply column is not positive")
+    return threshold
+
+
 def rising_edges(signal, threshold):
     """Indices where the signal crosses the threshold going up."""
     high = signal > threshold
@@ -93,9 +101,7 @@ def step_starts(time, command):
 def count_steps(table):
     """Each command step with the sources that fired before the next one and the error it left."""
     time, command, sense = table["time"], table["v(vcmd)"], table["v(vsns)"]
-    threshold = 0.5 * float(numpy.median(table["v(vdd)"]))
-    if threshold <= 0:
-        raise BadWaveform("the supply column is not positive")
+    threshold = flag_threshold(table)
     push_edges = rising_edges(table["v(up)"], threshold)
     pull_edges = rising_edges(table["v(dn)"], threshold)
     starts = step_starts(time, command)

@@ -153,7 +153,7 @@ def buck_run(release_push=0.09, release_pull=0.09, push_ma=10.0, pull_ma=8.0, la
 
 
 def test_released_charge_known_answer():
-    charges = cmin.released_charge(buck_run(), 90.0)
+    charges = cmin.released_charge(buck_run(), {"push": 90.0, "pull": 90.0})
     # the current stops with the flag, so 40 ns after the crossing at 10 and 8 mA
     assert charges["push"] == pytest.approx(10.0 * 40e-9 * 1e6, rel=0.05)
     assert charges["pull"] == pytest.approx(8.0 * 40e-9 * 1e6, rel=0.05)
@@ -161,14 +161,24 @@ def test_released_charge_known_answer():
 
 def test_released_charge_follows_the_release_point():
     # a release point 25 mV lower is crossed 100 ns later, with the flag still at the same time
-    charges = cmin.released_charge(buck_run(lag=140e-9), 65.0)
+    charges = cmin.released_charge(buck_run(lag=140e-9), {"push": 65.0, "pull": 65.0})
     assert charges["push"] == pytest.approx(10.0 * 40e-9 * 1e6, rel=0.05)
+    assert charges["pull"] == pytest.approx(8.0 * 40e-9 * 1e6, rel=0.05)
+
+
+def test_released_charge_takes_each_side_its_own_release_point():
+    # the flags fall 140 ns after the 90 mV crossings, 40 ns after the 65 mV ones
+    charges = cmin.released_charge(buck_run(lag=140e-9), {"push": 65.0, "pull": 90.0})
+    assert charges["push"] == pytest.approx(10.0 * 40e-9 * 1e6, rel=0.05)
+    assert charges["pull"] == pytest.approx(8.0 * 140e-9 * 1e6, rel=0.05)
+    charges = cmin.released_charge(buck_run(lag=140e-9), {"push": 90.0, "pull": 65.0})
+    assert charges["push"] == pytest.approx(10.0 * 140e-9 * 1e6, rel=0.05)
     assert charges["pull"] == pytest.approx(8.0 * 40e-9 * 1e6, rel=0.05)
 
 
 def test_released_charge_fails_on_swapped_flags():
     with pytest.raises(cmin.BadInput):
-        cmin.released_charge(buck_run(swap=True), 90.0)
+        cmin.released_charge(buck_run(swap=True), {"push": 90.0, "pull": 90.0})
 
 
 def test_released_charge_fails_without_the_current(tmp_path):
