@@ -85,7 +85,7 @@ delay3sigma: layout model
 # the corner feed arnbb.cmin, which then runs the buck bench at the corner and the capacitance
 # under test until the fixed point moves by less than 2%.
 CMIN_CORNER ?= ss_cold
-CMIN_START ?= 10
+CMIN_START ?= 4.7
 CMIN_OUT ?= build/cmin
 
 cmin: layout model
@@ -103,7 +103,7 @@ cmin_solve:
 	  --out $(CMIN_OUT)/system
 
 # short firings with mismatch at the stated minimum output capacitance of the default setting, outside CI
-CMIN_DEFAULT ?= 8.6n
+CMIN_DEFAULT ?= 8.4n
 
 shortfiring: layout
 	$(SIGNOFF) sim $(SWEEPS) system --corner ss_cold,ff_hot --samples 30 --at hys=1 --at cbuck=$(CMIN_DEFAULT) \
