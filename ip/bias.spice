@@ -71,6 +71,15 @@ xdn2 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 * copy 1 uA to each comparator
 xocu IBCU ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
 xocd IBCD ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+* Until the replica is inside its bounds (gb high, EN high), a 0.42/8 sink on each line pulls
+* the comparator's bias node down to a few uA, so the comparators are awake before the window
+* forms. Left to the 1 uA copy, the node slewed for up to 0.35 us at ss_cold, and a comparator
+* whose preamp had floated high stayed high into RDY (wake bench, ss_cold, 1.3 V, +-60 mV).
+* The node returns from below on its own diode within tens of nanoseconds.
+xib1 IBCU gb ibu VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xib2 ibu EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xib3 IBCD gb ibd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xib4 ibd EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 
 * hand pg and ng to the sources
 * The sources copy both gates with their own units, so each reference is one stage from the
@@ -85,14 +94,22 @@ xosn IBSN ng VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 xrl IBLS pg VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 
 * start the loop
-* A small copy of pg on its own diode (sx) turns the injector off early. Sensing the
-* slower ng line instead let VR overshoot to 1.3 V. The pull-up stack nearly stops too.
-xsu1 su1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+* The injector xsu4 pulls pg down until a master-unit copy of pg (xsu5) lifts sx through its
+* diode. A full unit charges sx within nanoseconds; the former 0.42/2 copy lagged pg by tens of
+* nanoseconds and let the shift current reach 2.6 to 5 times its final value, against 1.4 to
+* 2.4 times now. RDY opens the copy and the pull-up stack and holds su low, so the start-up
+* draws nothing at rest. RDY cannot rise before the bias runs, because the ready delay is
+* discharged by an ng unit.
+xsu7 su0 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xsu1 su1 enb su0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 xsu2 su sx su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 xsu3 su sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xsu9 su RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 xsu4 pg su VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
-xsu5 sx pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
-xsu6 sx sx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xsu5 sxs pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xsu8 sx RDY sxs VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+* The W = 1.5 diode puts the static release at 4 to 56% of the final current over the corners.
+xsu6 sx sx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 sa=0.29 sb=0.29
 
 * replicate the shift current
 * Two units in parallel, 2 uA, since half a unit from a stack sat in weak inversion and its
@@ -113,13 +130,13 @@ xrr7 rr6 rr7 VSS sky130_fd_pr__res_high_po_0p69 l=103
 xrr8 rr7 VSS VSS sky130_fd_pr__res_high_po_0p69 l=103
 
 * compare the replica with VREF
-* The tail is a lone W = 1 finger, so the stress model gives it about 0.84 uA at tt rather
-* than the 0.25 uA of a quarter unit. A 26 nA tail took 0.35 us to flip the flag through the
-* drawn wiring on ka, kb and kt. The tail opens while RDY is high.
-xkt ks pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+* The tail is a master unit, 1 uA, so ok follows the replica within tens of nanoseconds.
+* It opens while RDY is high. The pair is short like the op-amp's, because at L = 0.5 and
+* 1 uA its sources sat at VDD at ss_cold and the tail had no headroom.
+xkt ks pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
 xks kt RDY ks VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
-xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=1.08
-xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.29 sb=1.08
+xka ka vp kt kt sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 sa=0.29 sb=0.29
+xkb kb VREF kt kt sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 sa=0.29 sb=0.29
 xkla ka ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
 xklb kb ka VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
 * The first stage cannot rise above its tail, so a common-source stage restores the rails.
@@ -128,33 +145,66 @@ xki2 kn pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps
 xki3 ok kn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 xki4 ok kn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
-* combine ok or RDY with SOK and EN
-* RDY holds the gate once the flag has risen, because the replica and the comparator are
-* then off and ok falls. Only SOK or EN falling releases it.
-xg1 gb ok g1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+* bound the replica from above
+* A copy of the ready comparator reads the tap five units above VSS against VREF, so hok
+* rises once the replica falls below 8/5 of the ok point, 1.25 times its final value in a
+* static test; on a replica coming down from an overshoot it rises near the final value. The
+* tap drives the mirror side, so hok rises on the gain stage's strong pull-down; with the tap
+* on the diode side the weak pull-up of hn lagged further. Without the bound the flag rose
+* while the shift current still overshot, and the first detection saw a window up to twice as
+* wide (ff, 1.98 V, -40 C).
+xht hs pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xhs ht RDY hs VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xha ha VREF ht ht sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 sa=0.29 sb=0.29
+xhb hb rr3 ht ht sky130_fd_pr__pfet_01v8 w=20 l=0.18 ad=5.8 as=5.8 pd=40.58 ps=40.58 sa=0.29 sb=0.29
+xhla ha ha VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xhlb hb ha VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.29 sb=0.29
+xh1 hn hb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xh2 hn pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xh3 hok hn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xh4 hok hn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+
+* combine ok and hok, or RDY, with SOK and EN
+* RDY holds the gate once the flag has risen, because the replica and the comparators are
+* then off. Only SOK or EN falling releases it.
+xg1 gb ok gh VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg9 gh hok g1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg7 gb RDY g1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg2 g1 SOK g2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg3 g2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg8 g4 RDY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg4 gb ok g4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xg10 gb hok g4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg5 gb SOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 xg6 gb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xgi1 gbb gb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xgi2 gbb gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+
+* hurry the ng line until the replica first reaches 78%
+* With less overshoot of pg the ng line slewed on its 2 uA, and the ready delay, which it
+* drives, brought RDY to about 1 us after EN at ss_cold. Three master units add about 3 uA into
+* ng until ok first rises, and stay off once RDY is high. Held on until gb fell, ng stood above
+* its final value while the sources' gate boosts ran, and the push current's first 100 ns at
+* ff_hot rose by 4 to 10% instead of falling.
+xnb1 nbs pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xnb2 nbs pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xnb3 nbs pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
+xnbr nbx RDY nbs VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xnbs ng ok nbx VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 * wait for the comparators to settle
-* A 1 uA copy of the bias charges about 320 fF, so RDY follows about 0.34 us after ok. The
-* comparators' outputs glitch for about 50 ns as their tail current arrives, 0.25 to 0.31 us
-* after ok at ss_cold, which the delay must cover. The copy is two stacks of two units,
-* because a single unit's mismatch spread the delay by 10% (sigma) and let RDY rise inside
-* the glitch in some samples.
-xd1 d1 gb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
-xd2a d2a pg d1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xd2b dl pg d2a VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xd2c d2c pg d1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xd2d dl pg d2c VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=1.58 sb=1.58
-xd3 dl gb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
-xcd dl VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xd4 dn dl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
-xd5 dn dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+* One ng unit discharges about 185 fF with its wiring, so the delay after the bounds are met
+* follows the ng line: about 0.3 us at ss_cold, and 0.1 us at ff_hot, where ng still stands
+* above its final value. The capacitor goes to VDD, so dl follows a supply ramp with EN tied
+* high; to VSS it held RDY high and the start-up off.
+xd3 dl gbb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xd1 dl gbb d1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xd2 d1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=8.58 sb=8.58
+xcd dl VDD sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xd6 dlb dl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xd7 dlb dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xd4 dn dlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xd5 dn dlb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 * drive RDY, low at once when EN falls
 xy1 RDY dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
@@ -173,5 +223,8 @@ xpd7 sx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xpd8 ka enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 xpd9 kb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
 xpd10 kn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
+xpd11 ha enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd12 hb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 sa=0.29 sb=0.29
+xpd13 hn EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 sa=0.29 sb=0.29
 
 .ends bias

@@ -16,10 +16,12 @@ set pitch 1.0
 # which turns it off and lets LVS drop it.
 # The input pair is four fingers a side as separate devices, ABAB BABA, because the
 # generator alternates the gate contacts of short multi-finger devices top and bottom.
+# The two ready comparators' pairs are two fingers a side, ABBA, for the same reason.
 # The rows hold, from the top, the op-amp with its pass units and Miller capacitor, its
-# mirrors with the poly links and the start-up, the ng stacks, the ready replica and
-# comparator, the gating and the ready delay, the ng diodes with the EN inverter, and the
-# comparators' copies of ng with the RDY driver.
+# mirrors with the poly links and the start-up, the ng stacks with the ng boost, the ready
+# comparator with the replica, the upper-bound comparator, the gating and the ready delay,
+# the ng diodes with the EN inverter and the delay's ng unit, and the comparators' copies of
+# ng and their wake-up sinks with the RDY driver.
 # name, generator, parameters, terminals (MOS: drain gate source body; R and C: top bottom)
 set rows {
   {
@@ -50,13 +52,16 @@ set rows {
     xlb  nfet {w 1 l 3}                   {db db VSS VSS}
     xpd4 nfet {w 0.42 l 0.15}             {db enb VSS VSS}
     xosp res_high_po_0p35 {l 3.5}         {IBSP pg}
-    xsu1 pfet {w 0.42 l 8}                {su1 enb VDD VDD}
+    xsu7 pfet {w 0.84 l 0.15}             {su0 RDY VDD VDD}
+    xsu1 pfet {w 0.42 l 8}                {su1 enb su0 VDD}
     xsu2 pfet {w 0.42 l 8}                {su sx su1 VDD}
     xsu3 nfet {w 0.84 l 1}                {su sx VSS VSS}
+    xsu9 nfet {w 0.42 l 0.15}             {su RDY VSS VSS}
     xpd6 nfet {w 0.42 l 0.15}             {su enb VSS VSS}
     xsu4 nfet {w 0.42 l 4}                {pg su VSS VSS}
-    xsu5 pfet {w 0.42 l 2}                {sx pg VDD VDD}
-    xsu6 nfet {w 0.42 l 4}                {sx sx VSS VSS}
+    xsu5 punit {w 4 l 1}                  {sxs pg VDD VDD}
+    xsu8 pfet {w 0.84 l 0.15}             {sx RDY sxs VDD}
+    xsu6 nfet {w 1.5 l 1}                 {sx sx VSS VSS}
     xpd7 nfet {w 0.42 l 0.15}             {sx enb VSS VSS}
     xrl  res_high_po_0p35 {l 3.5}         {IBLS pg}
   }
@@ -76,51 +81,78 @@ set rows {
     xcn51 punit {w 4 l 1}                 {cn5a pg VDD VDD}
     xcn52 punit {w 4 l 1}                 {cn5b pg cn5a VDD}
     xcn53 punit {w 4 l 1}                 {ng pg cn5b VDD}
+    xnb1 punit {w 4 l 1}                  {nbs pg VDD VDD}
+    xnb2 punit {w 4 l 1}                  {nbs pg VDD VDD}
+    xnb3 punit {w 4 l 1}                  {nbs pg VDD VDD}
+    xnbr pfet {w 0.84 l 0.15}             {nbx RDY nbs VDD}
+    xnbs pfet {w 0.84 l 0.15}             {ng ok nbx VDD}
   }
   {
+    xkla nfet {w 1 l 2}                   {ka ka VSS VSS}
+    xpd8 nfet {w 0.42 l 0.15}             {ka enb VSS VSS}
+    xklb nfet {w 1 l 2}                   {kb ka VSS VSS}
+    xpd9 nfet {w 0.42 l 0.15}             {kb enb VSS VSS}
+    xka1 pfet {w 10 l 0.18}               {ka vp kt kt}
+    xkb1 pfet {w 10 l 0.18}               {kb VREF kt kt}
+    xkb2 pfet {w 10 l 0.18}               {kb VREF kt kt}
+    xka2 pfet {w 10 l 0.18}               {ka vp kt kt}
+    xki1 nfet {w 0.42 l 1}                {kn kb VSS VSS}
+    xki2 pfet {w 0.42 l 4}                {kn pg VDD VDD}
+    xpd10 pfet {w 0.84 l 0.15}            {kn EN VDD VDD}
+    xkt  punit {w 4 l 1}                  {ks pg VDD VDD}
+    xks  pfet {w 0.84 l 0.15}             {kt RDY ks VDD}
     xcn61 punit {w 4 l 1}                 {cn6a pg VDD VDD}
     xcn62 punit {w 4 l 1}                 {cn6b pg cn6a VDD}
     xcn63 punit {w 4 l 1}                 {ng pg cn6b VDD}
     xrp1 punit {w 4 l 1}                  {rp pg VDD VDD}
     xrp2 punit {w 4 l 1}                  {rp pg VDD VDD}
     xrs  pfet {w 0.84 l 0.15}             {vp RDY rp VDD}
-    xkt  pfet {w 1 l 1}                   {ks pg VDD VDD}
-    xks  pfet {w 0.84 l 0.15}             {kt RDY ks VDD}
-    xka  pfet {w 5 l 0.5 nf 2}            {ka vp kt kt}
-    xkb  pfet {w 5 l 0.5 nf 2}            {kb VREF kt kt}
-    xkla nfet {w 1 l 2}                   {ka ka VSS VSS}
-    xpd8 nfet {w 0.42 l 0.15}             {ka enb VSS VSS}
-    xklb nfet {w 1 l 2}                   {kb ka VSS VSS}
-    xpd9 nfet {w 0.42 l 0.15}             {kb enb VSS VSS}
-    xki1 nfet {w 0.42 l 1}                {kn kb VSS VSS}
-    xki2 pfet {w 0.42 l 4}                {kn pg VDD VDD}
-    xpd10 pfet {w 0.84 l 0.15}            {kn EN VDD VDD}
+  }
+  {
+    xh1  nfet {w 0.42 l 1}                {hn hb VSS VSS}
+    xh2  pfet {w 0.42 l 4}                {hn pg VDD VDD}
+    xpd13 pfet {w 0.84 l 0.15}            {hn EN VDD VDD}
+    xh3  nfet {w 0.42 l 0.15}             {hok hn VSS VSS}
+    xh4  pfet {w 0.84 l 0.15}             {hok hn VDD VDD}
+    xhla nfet {w 1 l 2}                   {ha ha VSS VSS}
+    xpd11 nfet {w 0.42 l 0.15}            {ha enb VSS VSS}
+    xhlb nfet {w 1 l 2}                   {hb ha VSS VSS}
+    xpd12 nfet {w 0.42 l 0.15}            {hb enb VSS VSS}
+    xha1 pfet {w 10 l 0.18}               {ha VREF ht ht}
+    xhb1 pfet {w 10 l 0.18}               {hb rr3 ht ht}
+    xhb2 pfet {w 10 l 0.18}               {hb rr3 ht ht}
+    xha2 pfet {w 10 l 0.18}               {ha VREF ht ht}
+    xhs  pfet {w 0.84 l 0.15}             {ht RDY hs VDD}
+    xht  punit {w 4 l 1}                  {hs pg VDD VDD}
   }
   {
     xki3 nfet {w 0.42 l 0.15}             {ok kn VSS VSS}
     xki4 pfet {w 0.84 l 0.15}             {ok kn VDD VDD}
-    xg1  nfet {w 0.84 l 0.15}             {gb ok g1 VSS}
+    xg1  nfet {w 0.84 l 0.15}             {gb ok gh VSS}
+    xg9  nfet {w 0.84 l 0.15}             {gh hok g1 VSS}
     xg7  nfet {w 0.84 l 0.15}             {gb RDY g1 VSS}
     xg2  nfet {w 0.84 l 0.15}             {g1 SOK g2 VSS}
     xg3  nfet {w 0.84 l 0.15}             {g2 EN VSS VSS}
     xg8  pfet {w 0.84 l 0.15}             {g4 RDY VDD VDD}
     xg4  pfet {w 0.84 l 0.15}             {gb ok g4 VDD}
+    xg10 pfet {w 0.84 l 0.15}             {gb hok g4 VDD}
     xg5  pfet {w 0.84 l 0.15}             {gb SOK VDD VDD}
     xg6  pfet {w 0.84 l 0.15}             {gb EN VDD VDD}
-    xd1  pfet {w 0.84 l 0.15}             {d1 gb VDD VDD}
-    xd2a punit {w 4 l 1}                  {d2a pg d1 VDD}
-    xd2b punit {w 4 l 1}                  {dl pg d2a VDD}
-    xd2c punit {w 4 l 1}                  {d2c pg d1 VDD}
-    xd2d punit {w 4 l 1}                  {dl pg d2c VDD}
-    xd3  nfet {w 0.84 l 0.15}             {dl gb VSS VSS}
-    xcd  cap_mim_m3_1 {w 12.5 l 12.5}     {dl VSS}
-    xd4  nfet {w 0.42 l 0.15}             {dn dl VSS VSS}
-    xd5  pfet {w 0.84 l 0.15}             {dn dl VDD VDD}
+    xgi1 nfet {w 0.42 l 0.15}             {gbb gb VSS VSS}
+    xgi2 pfet {w 0.84 l 0.15}             {gbb gb VDD VDD}
+    xd3  pfet {w 0.84 l 0.15}             {dl gbb VDD VDD}
+    xd1  nfet {w 0.84 l 0.15}             {dl gbb d1 VSS}
+    xcd  cap_mim_m3_1 {w 9 l 9}           {dl VDD}
+    xd6  nfet {w 0.42 l 0.15}             {dlb dl VSS VSS}
+    xd7  pfet {w 0.84 l 0.15}             {dlb dl VDD VDD}
+    xd4  nfet {w 0.42 l 0.15}             {dn dlb VSS VSS}
+    xd5  pfet {w 0.84 l 0.15}             {dn dlb VDD VDD}
   }
   {
     xdn1 nunit {w 1 l 8}                  {ng ng VSS VSS}
     xpd5 nfet {w 0.42 l 0.15}             {ng enb VSS VSS}
     xdn2 nunit {w 1 l 8}                  {ng ng VSS VSS}
+    xd2  nunit {w 1 l 8}                  {d1 ng VSS VSS}
     xosn res_high_po_0p35 {l 3.5}         {IBSN ng}
     xen1 nfet {w 0.42 l 0.15}             {enb EN VSS VSS}
     xen2 pfet {w 0.84 l 0.15}             {enb EN VDD VDD}
@@ -128,6 +160,10 @@ set rows {
   {
     xocu nunit {w 1 l 8}                  {IBCU ng VSS VSS}
     xocd nunit {w 1 l 8}                  {IBCD ng VSS VSS}
+    xib1 nfet {w 0.42 l 8}                {IBCU gb ibu VSS}
+    xib2 nfet {w 0.42 l 0.15}             {ibu EN VSS VSS}
+    xib3 nfet {w 0.42 l 8}                {IBCD gb ibd VSS}
+    xib4 nfet {w 0.42 l 0.15}             {ibd EN VSS VSS}
     xy1  nfet {w 0.42 l 0.15}             {RDY dn VSS VSS}
     xy2  nfet {w 0.42 l 0.15}             {RDY enb VSS VSS}
     xy3  pfet {w 1.68 l 0.15}             {y1 enb VDD VDD}
@@ -185,7 +221,7 @@ proc well {kind nets} {
   }
 }
 set close(p) 180
-foreach body {VDD tail kt} { set close(n$body) 0 }
+foreach body {VDD tail kt ht} { set close(n$body) 0 }
 set index 0
 foreach row $rows {
   set x $row_left
