@@ -83,17 +83,29 @@ each large mirror gate and charges it at wake-up, and a capacitor driven
 from the switch line returns most of the charge that the switch kicks onto
 the gate at closure.
 
-After EN rises, the ready flag stays low until a replica of the shift
-current has passed 78% of its final value and both mirror gates carry two
-thirds of their final current, then a further delay of about 300 ns covers
-the comparators' own wake-up. The flag then holds itself, and the replica
-and its comparator are switched off until EN falls, so they draw nothing
-at rest. The macro takes 0.44 to 0.92 µs from EN to its first valid
-detection (wake bench at 0.9 V, every corner, extracted core). An error
-of 0 or ±60 mV at wake-up fires no source at 0.9 V and at 1.3 V, but at
-ff_hot and 0.5 V a source fires during wake-up (Known limits). The 30
-mismatch samples at ss_cold and setting 3 (``make margin``) were not run
-on this revision. While EN is low both sources are off, UP and DN are low
+After EN rises, the bias's start-up injector pulls the master gate down
+until a copy of it, one master unit, shows current; the shift current
+peaks at 1.4 to 2.4 times its final value and comes back on the op-amp.
+The ready flag stays low until a replica of the shift current lies
+between 78% and 1.25 times its final value (two comparators on taps of one
+resistor string, so the bounds are VREF times a resistor ratio) and both
+mirror gates carry two thirds of their final current. A delay then runs,
+discharged by a unit of the bias's NMOS gate line, about 0.3 µs at
+ss_cold and 0.1 µs at ff_hot. Until the replica is within its bounds,
+sinks hold the comparators' bias nodes low, so the comparators are awake
+before the window forms. The flag then holds itself, and the replica, its
+comparators and the start-up are switched off until EN falls, so they
+draw nothing at rest. The macro takes 0.57 to 0.86 µs from EN to its
+first valid detection (wake bench at 0.9 V, every corner, extracted core;
+0.50 µs at ff, 1.98 V, -40 C). An error of 0 or ±60 mV at wake-up fires
+no source at 0.5, 0.9 and 1.3 V, also with 20 mV of 5 MHz ripple on the
+sense line. With ±150 mV of error and the output node free to move under
+the source (8.4 nF fed through 1 Ω), the right flag rises once and stays
+on at every corner and at ff, 1.98 V, -40 C; in 30 mismatch samples of
+that bench it does so with wake-up times of 0.83 to 0.89 µs at ss_cold
+and 0.47 to 0.53 µs at ff, -40 C. The 30 mismatch samples of the wake
+bench at ss_cold and setting 3 (``make margin``) were not run on this
+revision. While EN is low both sources are off, UP and DN are low
 and the dividers are open.
 
 Pins
@@ -105,7 +117,7 @@ and VSNS at 0.9 V, unless a range over the corners is given.
 ========  =========  =====================================================  ===============================================
 Pin       Direction  Function                                               Current
 ========  =========  =====================================================  ===============================================
-VDD       supply     1.62 to 1.98 V                                         38.8 µA enabled at 1.8 V, at most 0.57 µA powered down (ff_hot)
+VDD       supply     1.62 to 1.98 V                                         38.6 µA enabled at 1.8 V, at most 0.68 µA powered down (ff_hot)
 VSS       supply     ground
 EN        input      high: enabled, low: powered down                       gate only
 VREF      input      0.6 V from the chip's reference                        gate only
@@ -165,9 +177,14 @@ Setting  Steered hysteresis S   I × t       Minimum output capacitance
 ==================================  ========  ========  ===============================
 Input                               Push      Pull      Worst at
 ==================================  ========  ========  ===============================
-I, first 100 ns, mean + 3σ          17.35 mA  14.09 mA  ff_hot, 0.5 and 1.3 V out
+I, first 100 ns, mean + 3σ          14.53 mA  14.08 mA  ff_hot, 0.5 and 1.3 V out
 Nominal current, first 100 ns       10.19 mA  8.67 mA   ss_cold (used for t)
 ==================================  ========  ========  ===============================
+
+The fixed points come from ``make cmin`` on revision 31c616f, where the
+pull side set every minimum with I = 14.09 mA. On revision 637a52a the
+drive input of ``make cmin`` gives the I above (push 14.53 mA, down from
+17.35 mA; pull 14.08 mA); the buck-bench steps were not run again.
 
 W is 156.1 mV, the lowest sum over ss_cold and ff_hot at 1.3 V of a
 release point with no steered segment at mean − 3σ and the opposite trip
@@ -193,10 +210,11 @@ Results
 Each row of the specification, with its worst figure over the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 85 C, low) and its margin, at setting 1 unless a
-row names another. The figures come from ``signoff sim`` runs of the
-rows' own benches and conditions on revision 31c616f, whose circuits and
-benches are those of this revision. Rows whose blocks and benches did not
-change are taken from ``.ci/run`` on revision 13efbd5 and say so.
+row names another. The detection delay, wake-up, supply, source and bias
+rows come from ``signoff sim`` runs of the rows' own benches and
+conditions on revision 637a52a, whose circuits are those of this
+revision, and the other rows from revision 31c616f, whose level shifter,
+comparator and benches are those of this revision.
 ``.ci/run`` on a clean clone of revision cd87b0c with an empty HOME
 judged every row again and exited 0 in 2913 s, and its trip rows give the
 figures below.
@@ -219,8 +237,8 @@ figures below.
      - extracted core
    * - Detection delay, pull
      - ≤ 50 ns
-     - 48.7 ns
-     - 2.5%
+     - 48.8 ns
+     - 2.4%
      - ss_cold, 1.3 V
      - extracted core
    * - Detection delay at 0.4 and 1.4 V, push and pull
@@ -255,20 +273,20 @@ figures below.
      - extracted level shifter
    * - Quiescent current, enabled
      - ≤ 40 µA
-     - 38.8 µA
-     - 1.2 µA
+     - 38.6 µA
+     - 1.4 µA
      - tt
      - extracted core
    * - Power-down current
      - ≤ 1 µA
-     - 0.57 µA
-     - 0.43 µA
+     - 0.68 µA
+     - 0.32 µA
      - ff_hot, 85 C
      - extracted core
    * - Wake-up to valid detection
      - ≤ 1 µs
-     - 0.92 µs
-     - 8%
+     - 0.86 µs
+     - 14%
      - ss_cold
      - extracted core
    * - Misfires during wake-up at 0 and ±60 mV, 0.9 V
@@ -279,22 +297,28 @@ figures below.
      - extracted core
    * - Misfires during wake-up at 0.5 and 1.3 V with 20 mV of 5 MHz ripple (project row)
      - 0
-     - 2, missed
+     - 0
      - 
-     - ff_hot, 0.5 V
+     - every corner
+     - extracted core
+   * - Edges of the right flag when EN rises into ±150 mV with the output free on 8.4 nF, 0.9 and 1.3 V (project rows, also at ff, 1.98 V, -40 C)
+     - 1
+     - 1, and no rise of the other flag
+     - 
+     - every corner
      - extracted core
    * - Push current into 0.5 to 1.3 V
      - 7.5 to 12.5 mA
-     - 8.96 to 11.05 mA
-     - 1.45 mA
-     - ss_cold 0.9 V, ff_hot 1.3 V
-     - schematic sources, CI on 13efbd5
+     - 8.65 to 11.02 mA
+     - 1.15 mA
+     - ss_cold 1.3 V
+     - schematic sources
    * - Pull current into 0.5 to 1.3 V
      - 7.5 to 12.5 mA
      - 9.45 to 10.80 mA
      - 1.70 mA
      - ff_hot 0.5 V
-     - schematic sources, CI on 13efbd5
+     - schematic sources
    * - Clean steps in the buck bench at setting 1 and 8.6 nF, also with 20 mV of 5 MHz ripple
      - ≥ 2
      - 2
@@ -342,13 +366,13 @@ figures below.
      - 0.9997 to 0.9998
      - 5.0%
      - ff_hot
-     - extracted core, CI on 13efbd5
+     - extracted core
    * - Phase margin, V-to-I loop and the four mirror-gate buffer loops
      - ≥ 45°
-     - 68.95°
-     - 23.95°
+     - 70.72°
+     - 25.72°
      - ss_cold
-     - extracted core, CI on 13efbd5
+     - extracted core
    * - Model detection delay against the transistors
      - ≤ 20%
      - 9.66%
@@ -377,12 +401,13 @@ Comparator's own hysteresis, mean ± 3σ          -0.63 to 1.17 mV       setting
 Steered hysteresis, mean ± 3σ                   13.50 to 16.70 mV      setting 1, level shifter alone
 Steered hysteresis, mean ± 3σ                   22.12 to 28.11 mV      setting 2, level shifter alone
 Steered hysteresis, mean ± 3σ                   31.33 to 38.98 mV      setting 3, level shifter alone
-Source current, first 100 ns, mean ± 3σ         13.14 to 17.35 mA      drive bench at ff_hot, schematic sources
-Sink current, first 100 ns, mean ± 3σ           10.34 to 14.09 mA      drive bench at ff_hot, schematic sources
+Source current, first 100 ns, mean ± 3σ         10.82 to 14.53 mA      drive bench at ff_hot, schematic sources
+Sink current, first 100 ns, mean ± 3σ           10.58 to 14.08 mA      drive bench at ff_hot, schematic sources
 ==============================================  =====================  ============================================
 
 The trip point and own hysteresis rows come from ``make cmin`` on
-revision 31c616f, and the steered hysteresis from the level shifter's own
+revision 31c616f, the current rows from its drive input on revision
+637a52a, and the steered hysteresis from the level shifter's own
 configuration (``signoff run signoff/level_shift.toml``). ``make
 hysteresis``, ``make delay3sigma`` and ``make margin`` (the total
 hysteresis at every setting, the delay, and the source and sink currents
@@ -559,16 +584,13 @@ Known limits
 * The gain stage trips near its device's threshold rather than at the
   preamp's balance. A stage at the balance missed the delay and trip rows
   (``runs/own_hysteresis.rst``).
-* At ff_hot and 0.5 V a source fires for a few ns during wake-up with the
-  error inside the window (project row ``wakeup_quiet_ripple``). The
-  locked wake rows run at 0.9 V, where none fires.
 * The release charge, 1.172 nC at setting 1, is above the 0.62 nC that
   would let setting 1 work at 4.7 nF, so every setting needs more output
   capacitance than the first bench had (Operating conditions).
-* The push current over the first 100 ns after closure reaches 17.35 mA
-  at +3σ (ff_hot), mostly because the push gate is still settling from
-  its wake-up boost 1.3 µs after EN. No row judges it, and it sets the
-  minimum output capacitance.
+* The push current over the first 100 ns after closure reaches 14.53 mA
+  at +3σ (ff_hot), because the push gate is still settling from its
+  wake-up boost 1.3 µs after EN. No row judges it. It enters the minimum
+  output capacitance, where the pull side (14.08 mA) sets the figure.
 * The detection delay at tt is above the 25 ns of the stretch row.
 * The sources and the driver are simulated from their schematics with
   estimated wire loads, because they are not drawn. Their devices carry no

@@ -1469,3 +1469,69 @@ CI time
   drive and wake benches and the margin rows below the stated minimum
   moved to ``make margin``, which keeps the rest of the increase out. No
   locked row was dropped, and the time stays open in signoff/pending.
+
+Wake-up at ff, 1.98 V, -40 C
+----------------------------
+
+Drop-out of the first detection
+  With EN rising into +150 mV of error and the output node free on
+  8.4 nF through 1 Ohm (``benches/wake_hold.sp``), UP rose 0.37 us after
+  EN at ff, -40 C, fell 32 ns later with the error still about 125 mV,
+  and rose again (both sides, 0.9 and 1.3 V, also at a quarter of the time
+  step). The start-up injector was released by a 0.42/2 copy of pg on a
+  0.42/4 diode, which lagged pg by tens of nanoseconds, so the shift
+  current reached 2.6 to 5 times its final value (3.2 to 5.0 at ff_hot, tt
+  and ff, -40 C). The ready replica checked only that it had passed 78%,
+  and the ready delay, charged by pg copies, ran faster during the
+  overshoot, so RDY rose with the window about twice as wide. The source
+  lifted the output by about 25 mV, below the raised release point.
+
+Fix
+  The injector's sense is a master unit through a RDY switch into a
+  1.5/1 diode (peak 1.4 to 2.4 times). A second copy of the ready
+  comparator on the tap five units above VSS holds the flag until the
+  replica is below 1.25 times its final value; both ready comparators have
+  a 1 uA tail and a 20/0.18 pair. The ready delay is an ng unit
+  discharging 9 by 9 um to VDD. Three master units hurry ng until ok first
+  rises, and until the bounds are met a 0.42/8 sink holds each
+  comparator's bias node low. RDY switches the start-up off.
+
+Attempts not kept
+  Each was run on the extracted bias through hand-edited copies of the
+  wake-up hold, wake and drive decks, then on the drawn cell.
+
+  ============================================  ====================================================
+  Change                                        Result
+  ============================================  ====================================================
+  fast sense, bound, shorter pg-copy delay      RDY at 0.57 us at tt before the comparators' bias
+                                                nodes had settled (0.72 us); the pull flag dropped
+  upper bound with the tap on the diode side    hok rose on the weak pull-up of hn, about 0.1 us
+                                                late; wake-up 1.0 us at ss_cold
+  ready pairs at L = 0.5 with a 1 uA tail       the tail node sat at VDD at ss_cold; hok flickered
+  injector also released by ok                  ok floats high in a supply ramp with EN tied high
+                                                and held the injector off: the bias never started
+  delay capacitor to VSS                        RDY came up high in a supply ramp and held the
+                                                start-up off
+  no ng boost                                   wake-up 0.98 us at ss_cold (the delay follows ng)
+  ng boost held until the bounds are met        push current's first 100 ns at ff_hot 15.8 to
+                                                16.8 mA against 15.2 before; 8.45 mA push at
+                                                ss_cold, 1.3 V
+  no sink on the comparators' bias nodes        at ss_cold, 1.3 V and +60 mV the push comparator,
+                                                whose preamp had floated high while unbiased,
+                                                stayed high into RDY: 2 misfires in the wake bench
+  ============================================  ====================================================
+
+Result
+  ``signoff sim`` on revision 637a52a at every corner: wake-up 0.62,
+  0.86 and 0.57 us (tt, ss_cold, ff_hot; 0.92 us at ss_cold before), no
+  misfire in the wake rows at 0.5, 0.9 and 1.3 V with and without ripple,
+  one edge of the right flag in the hold rows at every corner and at
+  ff, -40 C (0.50 us), quiescent 38.62 uA at tt, power-down 0.68 uA at
+  ff_hot and 85 C (0.57 uA before), phase margin 70.7 deg or more,
+  detection delay within 0.1 ns of before, push 8.65 to 11.02 mA (8.93 to
+  11.05 before; the push gate approaches from below at ss_cold, 1.3 V),
+  and the push current's first 100 ns at ff_hot 12.8 to 12.9 mA (15.1 to
+  15.2 before). 30 samples of the hold bench gave one edge in every
+  sample, with wake-up times of 0.83 to 0.89 us at ss_cold and 0.47 to
+  0.53 us at ff, -40 C. A time step of 1 ns instead of 4 ns moved the
+  hold bench's wake-up by 3 ns and no edge count.

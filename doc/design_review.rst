@@ -422,3 +422,8 @@ from their schematics.
      - Minor
      - The record comes with the drawing of the whole macro.
      - Not built (open).
+   * - R42
+     - At ff, 1.98 V, -40 C the first detection after EN dropped out and fired again.
+     - Minor
+     - Ready waits for the shift current back below 1.25 times final.
+     - Hold rows: one edge everywhere. Wake-up 0.86 µs.

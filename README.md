@@ -13,30 +13,31 @@ arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a 
  EN ────► bias, divider feet, comparators, driver, sources
 ```
 
-Both inputs are divided by three in matched res_high_po dividers. PMOS shift sources, copies of the bias master device, raise the pull comparator's command tap and the push comparator's sense tap by about 33 mV, so each comparator trips when the error leaves the window. Each shift source is nine segments of a sixth of the bias unit (10 mV at the input each) and two half segments of a twelfth (5 mV each), all of the master unit's geometry. While a source is on, one half segment of its side is steered off the tap at any setting above 0, one full segment for HYS0 and two for HYS1, so the release point falls by 15, 25 or 35 mV, the middle of each setting's band, while the growing-error trip, set with every segment on its tap, does not move. The steering follows the driver's request after the EN and ready gating, so a comparator's wake-up glitch cannot latch it. The window and the hysteresis steps are VREF times a resistor ratio, and the source current is VREF over a resistor times a mirror ratio. Each comparator is a PMOS-input preamp with a cross-coupled NMOS load as positive feedback (after J. Choi et al., "A Polar Transmitter With CMOS Programmable Hysteretic-Controlled Hybrid Switching Supply Modulator for Multistandard Applications", Section IV-D), held below its latch point so that it adds gain but no hysteresis of its own, followed by a gain stage. The usable hysteresis is all steered, a resistor ratio like the window. A break-before-make driver closes the drain switch of the push or pull mirror. The ready flag holds the driver off after EN rises until a replica of the shift current is near its final value and both large mirror gates have settled.
+Both inputs are divided by three in matched res_high_po dividers. PMOS shift sources, copies of the bias master device, raise the pull comparator's command tap and the push comparator's sense tap by about 33 mV, so each comparator trips when the error leaves the window. Each shift source is nine segments of a sixth of the bias unit (10 mV at the input each) and two half segments of a twelfth (5 mV each), all of the master unit's geometry. While a source is on, one half segment of its side is steered off the tap at any setting above 0, one full segment for HYS0 and two for HYS1, so the release point falls by 15, 25 or 35 mV, the middle of each setting's band, while the growing-error trip, set with every segment on its tap, does not move. The steering follows the driver's request after the EN and ready gating, so a comparator's wake-up glitch cannot latch it. The window and the hysteresis steps are VREF times a resistor ratio, and the source current is VREF over a resistor times a mirror ratio. Each comparator is a PMOS-input preamp with a cross-coupled NMOS load as positive feedback (after J. Choi et al., "A Polar Transmitter With CMOS Programmable Hysteretic-Controlled Hybrid Switching Supply Modulator for Multistandard Applications", Section IV-D), held below its latch point so that it adds gain but no hysteresis of its own, followed by a gain stage. The usable hysteresis is all steered, a resistor ratio like the window. A break-before-make driver closes the drain switch of the push or pull mirror. The ready flag holds the driver off after EN rises until a replica of the shift current lies between 78% and 1.25 times its final value, so that it has come back from its wake-up overshoot, both large mirror gates have settled, and a delay paced by the bias's NMOS gate line has run; the comparators are biased before the window forms.
 
 ## Results
 
-The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures come from `signoff sim` runs of the rows' own benches and conditions on revision 31c616f, whose circuits and benches are those of this revision, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 1 unless a row names another. Rows whose blocks and benches did not change are taken from the CI run on revision 13efbd5 and say so. `.ci/run` on a clean clone of revision cd87b0c with an empty HOME judged every row again and exited 0 in 2913 s: `signoff/arnbb.toml` ends in SIGNOFF OPEN, with every row met but the listed `wakeup_quiet_ripple` and the three planted faults caught, and the bias, comparator and level shifter configurations end in SIGNOFF PASS. The worst figure over corners and bench parameters is given, with its margin to the limit.
+The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The detection delay, wake-up, supply, source and bias rows come from `signoff sim` runs of the rows' own benches and conditions on revision 637a52a, whose circuits are those of this revision, and the other rows from revision 31c616f, whose level shifter, comparator and benches are those of this revision, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 1 unless a row names another. Rows whose blocks and benches did not change are taken from the CI run on revision 13efbd5 and say so. `.ci/run` on a clean clone of revision cd87b0c with an empty HOME judged every row again and exited 0 in 2913 s: `signoff/arnbb.toml` ends in SIGNOFF OPEN, with every row met but the listed `wakeup_quiet_ripple` and the three planted faults caught, and the bias, comparator and level shifter configurations end in SIGNOFF PASS. The worst figure over corners and bench parameters is given, with its margin to the limit.
 
 ![The drawn core: bias (left), level shifter (middle) and comparator (right)](doc/layout.png)
 
 | Row | Limit | Result | Margin | Worst at | Source |
 |---|---|---|---|---|---|
 | Detection delay, push, levels 0.5 and 1.3 V | ≤ 50 ns | 45.3 ns | 9% | ss_cold, 1.3 V | extracted core |
-| Detection delay, pull, levels 0.5 and 1.3 V | ≤ 50 ns | 48.7 ns | 2.5% | ss_cold, 1.3 V | extracted core |
+| Detection delay, pull, levels 0.5 and 1.3 V | ≤ 50 ns | 48.8 ns | 2.4% | ss_cold, 1.3 V | extracted core |
 | Detection delay at 0.4 and 1.4 V, push and pull | ≤ 50 ns | 48.2 and 49.4 ns | 3.6% and 1.2% | ss_cold, 1.4 V | extracted core |
 | Detection delay, comparator alone | ≤ 50 ns | 39.6 ns | 21% | ss_cold, 1.3 V | extracted comparator |
 | Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 75.5 to 125.9 mV | 5.5 and 4.1 mV | ff_hot 0.5 V, tt 1.3 V | extracted core |
 | Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 77.3 to 122.5 mV | 7.3 and 7.5 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
 | Threshold set by the level shifter alone, mean ± 3σ (30 samples) | 70 to 130 mV | 87.0 to 114.8 mV | 15.2 mV | | extracted level shifter |
-| Quiescent current, enabled | ≤ 40 µA | 38.8 µA | 1.2 µA | tt | extracted core |
-| Power-down current | ≤ 1 µA | 0.57 µA | 0.43 µA | ff_hot, 85 C | extracted core |
-| Wake-up to valid detection | ≤ 1 µs | 0.92 µs | 8% | ss_cold | extracted core |
+| Quiescent current, enabled | ≤ 40 µA | 38.6 µA | 1.4 µA | tt | extracted core |
+| Power-down current | ≤ 1 µA | 0.68 µA | 0.32 µA | ff_hot, 85 C | extracted core |
+| Wake-up to valid detection | ≤ 1 µs | 0.86 µs | 14% | ss_cold | extracted core |
 | Misfires during wake-up (0, ±60 mV) at 0.9 V | 0 | 0 | | every corner | extracted core |
-| Misfires during wake-up at 0.5 and 1.3 V with 20 mV of 5 MHz ripple (project row) | 0 | 2 (missed) | | ff_hot, 0.5 V | extracted core |
-| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.96 to 11.05 mA | 1.45 mA | ss_cold 0.9 V, ff_hot 1.3 V | schematic sources, CI on 13efbd5 |
-| Pull current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 9.45 to 10.80 mA | 1.70 mA | ff_hot 0.5 V | schematic sources, CI on 13efbd5 |
+| Misfires during wake-up at 0.5 and 1.3 V with 20 mV of 5 MHz ripple (project row) | 0 | 0 | | every corner | extracted core |
+| Edges of the right flag when EN rises into ±150 mV, output free on 8.4 nF through 1 Ω, 0.9 and 1.3 V (project rows, also at ff, 1.98 V, -40 C) | 1 | 1, and no rise of the other flag | | every corner | extracted core |
+| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.65 to 11.02 mA | 1.15 mA | ss_cold 1.3 V | schematic sources |
+| Pull current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 9.45 to 10.80 mA | 1.70 mA | ff_hot 0.5 V | schematic sources |
 | Clean steps in the buck bench at setting 1 and 8.6 nF, also with 20 mV of 5 MHz ripple | ≥ 2 | 2 | | every corner | extracted core |
 | Clean steps at setting 1 and 4.7 nF, below the stated minimum (project row) | ≥ 2 | 2 | | every corner | extracted core |
 | Source firings on a slow crossing of each window edge with 20 mV of 5 MHz ripple, setting 1 | 1 | 1 | | every corner, 0.5 and 1.3 V | extracted core |
@@ -45,11 +46,11 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Hysteresis at setting 2 | 20 to 30 mV | 24.62 to 26.00 mV | 4.00 mV | ss_cold 1.3 V | extracted core |
 | Hysteresis at setting 3 | 30 to 40 mV | 34.79 to 36.15 mV | 3.85 mV | ff_hot 0.5 V | extracted core |
 | Model detection delay against the transistors | ≤ 20% | 9.66% | | | model, extracted core |
-| Bias start-up, resistor voltage over VREF, also at -40 and 85 C | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted core, CI on 13efbd5 |
-| Phase margin, V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 68.95° | 23.95° | ss_cold | extracted core, CI on 13efbd5 |
+| Bias start-up, resistor voltage over VREF, also at -40 and 85 C | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted core |
+| Phase margin, V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 70.72° | 25.72° | ss_cold | extracted core |
 | Stretch: detection delay at tt | ≤ 25 ns | 39.2 ns (missed) | | tt, pull at 1.3 V | extracted core |
 
-The trip rows' figures are those of `.ci/run` on a clean clone of revision cd87b0c (exit 0, 2913 s). The own hysteresis is -0.63 to 1.17 mV at mean ± 3σ of 30 samples (ss_cold and ff_hot, 1.3 V, `make cmin`). The ripple row of the wake bench is new and fails at ff_hot and 0.5 V, where a source fires during wake-up with the error inside the window; the locked wake rows run at 0.9 V, where none fires. The detection delay holds the 50 ns limit but not the 10% margin aimed for (49.4 ns pull at 1.4 V, ss_cold), and the delay stretch row is missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
+The trip rows' figures are those of `.ci/run` on a clean clone of revision cd87b0c (exit 0, 2913 s). The own hysteresis is -0.63 to 1.17 mV at mean ± 3σ of 30 samples (ss_cold and ff_hot, 1.3 V, `make cmin`). The wake-up takes 0.62, 0.86 and 0.57 µs at tt, ss_cold and ff_hot, and 0.83 to 0.89 µs in 30 mismatch samples of the hold rows at ss_cold (0.47 to 0.53 µs at ff, -40 C), each with one edge of the right flag. Over the first 100 ns after closure at ff_hot the push current averages 12.8 to 12.9 mA, and up to 14.53 mA at +3σ of 30 samples. The detection delay holds the 50 ns limit but not the 10% margin aimed for (49.4 ns pull at 1.4 V, ss_cold), and the delay stretch row is missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
 
 ### Review of the hysteresis (R34 to R41)
 
@@ -108,7 +109,7 @@ make test   # Python tests, the drawn core, then signoff run on every configurat
 
 Choose the setting from the envelope bandwidth and the buck's ripple. Near a trip the buck's switching ripple on VSNS crosses the window edge once per ripple period, and a comparator with less hysteresis than the ripple fires on every one of them. Setting 0 has no hysteresis and fires once per ripple period while the error sits near a trip (seven times on one slow crossing at ff_hot with 20 mV of 5 MHz ripple). It is meant for a buck with little ripple and a wide envelope bandwidth, where the source must release as soon as the error is back at the window edge. Setting 1 fires once on such a crossing at every corner; the larger settings suit a slow buck with a large ripple and need more output capacitance.
 
-The minimum output capacitance keeps a source from carrying the output to the opposite trip after it releases. At setting S it is the fixed point of C = I × t(C) / (W − S). I is the current over the first 100 ns after closure at +3σ (17.35 mA push, 14.09 mA pull, ff_hot, 30 samples), and t(C) the nominal part's charge after the error crosses its release point, read in the buck bench at ss_cold and at the capacitance under test, over its nominal current, so I × t is that charge for a +3σ part. W is the narrowest distance from a release point with no steered segment to the opposite trip at 3σ (156.1 mV, ss_cold and ff_hot, 1.3 V). `make cmin` runs the inputs and iterates until C moves by less than 2%:
+The minimum output capacitance keeps a source from carrying the output to the opposite trip after it releases. At setting S it is the fixed point of C = I × t(C) / (W − S). I is the current over the first 100 ns after closure at +3σ (14.53 mA push, 14.08 mA pull, ff_hot, 30 samples, on revision 637a52a; the fixed points below come from revision 31c616f, where the pull side set every minimum with 14.09 mA), and t(C) the nominal part's charge after the error crosses its release point, read in the buck bench at ss_cold and at the capacitance under test, over its nominal current, so I × t is that charge for a +3σ part. W is the narrowest distance from a release point with no steered segment to the opposite trip at 3σ (156.1 mV, ss_cold and ff_hot, 1.3 V). `make cmin` runs the inputs and iterates until C moves by less than 2%:
 
 | Setting | S (steered) | I × t | Minimum output capacitance |
 |---|---|---|---|
@@ -140,8 +141,8 @@ The release charge misses the 0.62 nC that would let setting 1 work at 4.7 nF, a
 | `ip/` | one SPICE subcircuit a block (bias, level_shift, comparator, driver, sources) and the top level `arnbb.spice` with the wire loads between blocks |
 | `layout/` | one Magic Tcl script a drawn cell (bias, level_shift, comparator) |
 | `model/` | the Verilog-A model `arnbb.va` |
-| `benches/` | ngspice decks: delay, trip, supply, wake, drive, system, ripple (slow crossings with the buck's ripple), startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), the model bench's block decks (model_comparator, model_driver, model_taps) and envelope record, the wake-up plot deck, and the buck bench with the ideal stand-in |
-| `arnbb/` | Python: step counting for the buck bench, firing counts of the ripple bench, the minimum output capacitance (`make cmin`), the loop-gain bench, the model bench, the diffusion-length runs (`make lod`), the datasheet plots and the layout picture |
+| `benches/` | ngspice decks: delay, trip, supply, wake, wake-up hold (EN into ±150 mV with the output node free), drive, system, ripple (slow crossings with the buck's ripple), startup, the benches of the drawn cells alone (bias_startup, shift, comparator_delay), the model bench's block decks (model_comparator, model_driver, model_taps) and envelope record, the wake-up plot deck, and the buck bench with the ideal stand-in |
+| `arnbb/` | Python: step counting for the buck bench, firing counts of the ripple bench, the flag edges of the wake-up hold bench, the minimum output capacitance (`make cmin`), the loop-gain bench, the model bench, the diffusion-length runs (`make lod`), the datasheet plots and the layout picture |
 | `signoff/` | `arnbb.toml` (the whole macro) and `bias.toml`, `level_shift.toml`, `comparator.toml` (the drawn cells), the locked limits (also those of the driver, the sources and the top cell, which are not drawn yet), and `pending` |
 | `crossings/` | the configuration of the crossed corners that `make crossings` runs, outside CI |
 | `sweeps/` | the configurations of the sweeps and rows that run outside CI: `sweeps.toml` (`make hysteresis`, `make delay3sigma`, `make cmin`, `make shortfiring`) and `margin.toml` (`make margin`) |
