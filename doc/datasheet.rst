@@ -123,7 +123,7 @@ EN        input      high: enabled, low: powered down                       gate
 VREF      input      0.6 V from the chip's reference                        gate only
 VCMD      input      envelope command, 0.4 to 1.4 V                         19.3 µA (16.5 to 23.1 µA over the corners), none powered down
 VSNS      input      sensed modulator output, 0.4 to 1.4 V                  the same as VCMD
-IOUT      inout      push and pull current into 0.5 to 1.3 V                10 mA ± 25% while a source is on
+IOUT      inout      push and pull current into 0.5 to 1.3 V                10 mA ± 25%, settled. A firing soon after EN rises carries less than this range on the push side, and over its first 100 ns more on the pull side, until the mirror gates have settled.
 UP, DN    output     push or pull source on, CMOS levels                    drives one CMOS gate input
 HYS1      input      hysteresis setting, larger step, static                gate only
 HYS0      input      hysteresis setting, smaller step, static               gate only
@@ -229,19 +229,19 @@ figures below.
      - Margin
      - Worst at
      - Source
-   * - Detection delay, push, 50 mV beyond the trip, 0.5 and 1.3 V
+   * - Detection delay, push, stepped from zero error to 50 mV beyond the trip, 0.5 and 1.3 V
      - ≤ 50 ns
      - 45.3 ns
      - 9%
      - ss_cold, 1.3 V
      - extracted core
-   * - Detection delay, pull
+   * - Detection delay, pull, stepped from zero error to 50 mV beyond the trip
      - ≤ 50 ns
      - 48.8 ns
      - 2.4%
      - ss_cold, 1.3 V
      - extracted core
-   * - Detection delay at 0.4 and 1.4 V, push and pull
+   * - Detection delay at 0.4 and 1.4 V, push and pull, stepped from zero error to 50 mV beyond the trip
      - ≤ 50 ns
      - 48.2 and 49.4 ns
      - 3.6% and 1.2%
@@ -312,13 +312,13 @@ figures below.
      - 8.65 to 11.02 mA
      - 1.15 mA
      - ss_cold 1.3 V
-     - schematic sources
+     - schematic sources, extracted bias
    * - Pull current into 0.5 to 1.3 V
      - 7.5 to 12.5 mA
      - 9.45 to 10.80 mA
      - 1.70 mA
      - ff_hot 0.5 V
-     - schematic sources
+     - schematic sources, extracted bias
    * - Clean steps in the buck bench at setting 1 and 8.6 nF, also with 20 mV of 5 MHz ripple
      - ≥ 2
      - 2
@@ -385,6 +385,9 @@ figures below.
      - 
      - tt, pull at 1.3 V
      - extracted core
+
+From just inside the opposite window edge the delay is longer, and at
+ss_cold and 1.3 V it exceeds 50 ns.
 
 Mismatch
 --------
@@ -594,7 +597,11 @@ Known limits
 * The detection delay at tt is above the 25 ns of the stretch row.
 * The sources and the driver are simulated from their schematics with
   estimated wire loads, because they are not drawn. Their devices carry no
-  sa and sb, like the extracted bias master that they copy.
+  sa and sb, like the extracted bias master that they copy. The current
+  figures hold only if the sources' copies of the bias master are drawn as
+  the master is. On the schematic, whose master carries its drawn
+  diffusion lengths and whose copies carry none, the pull current reads
+  lower, close to the 7.5 mA limit at ss_cold.
 * Extraction writes no diffusion lengths, so no extracted run sees the
   kit's stress model. ``make lod`` runs the level shifter's and the
   comparator's own benches on their schematics with and without them.

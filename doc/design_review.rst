@@ -427,3 +427,8 @@ from their schematics.
      - Minor
      - Ready waits for the shift current back below 1.25 times final.
      - Hold rows: one edge everywhere. Wake-up 0.86 µs.
+   * - R43
+     - Four statements misled a user: divider current, early-firing current, schematic diffusion lengths, start of the delay step.
+     - Minor
+     - The README and datasheet say each.
+     - Documents only.

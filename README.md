@@ -1,6 +1,6 @@
 # arnbb
 
-arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a cellular transmitter. It is the bang-bang transient enhancer that sits beside the buck converter. A continuous-time window comparator watches the error between the envelope command VCMD and the modulator output VSNS. When the error leaves a window of about ±100 mV, a 10 mA push or pull source is switched onto the output node IOUT until the error is back inside the window, less a hysteresis that you set on two pins, so the output follows fast envelope steps while the buck loop keeps its steady-state accuracy. The macro draws about 39 µA when enabled and powers down between transmit slots.
+arnbb is a hard macro on SKY130 for the envelope-tracking supply modulator of a cellular transmitter. It is the bang-bang transient enhancer that sits beside the buck converter. A continuous-time window comparator watches the error between the envelope command VCMD and the modulator output VSNS. When the error leaves a window of about ±100 mV, a 10 mA push or pull source is switched onto the output node IOUT until the error is back inside the window, less a hysteresis that you set on two pins, so the output follows fast envelope steps while the buck loop keeps its steady-state accuracy. The macro draws about 39 µA from VDD when enabled, and 19.3 µA more from each of VCMD and VSNS through their dividers, and powers down between transmit slots.
 
 ```
  VCMD ─┬─[÷3]──────────────┐                                    ┌─[push mirror 1:3136]─┐
@@ -23,9 +23,9 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 
 | Row | Limit | Result | Margin | Worst at | Source |
 |---|---|---|---|---|---|
-| Detection delay, push, levels 0.5 and 1.3 V | ≤ 50 ns | 45.3 ns | 9% | ss_cold, 1.3 V | extracted core |
-| Detection delay, pull, levels 0.5 and 1.3 V | ≤ 50 ns | 48.8 ns | 2.4% | ss_cold, 1.3 V | extracted core |
-| Detection delay at 0.4 and 1.4 V, push and pull | ≤ 50 ns | 48.2 and 49.4 ns | 3.6% and 1.2% | ss_cold, 1.4 V | extracted core |
+| Detection delay, push, stepped from zero error to 50 mV beyond the trip, levels 0.5 and 1.3 V | ≤ 50 ns | 45.3 ns | 9% | ss_cold, 1.3 V | extracted core |
+| Detection delay, pull, stepped from zero error to 50 mV beyond the trip, levels 0.5 and 1.3 V | ≤ 50 ns | 48.8 ns | 2.4% | ss_cold, 1.3 V | extracted core |
+| Detection delay at 0.4 and 1.4 V, push and pull, stepped from zero error to 50 mV beyond the trip | ≤ 50 ns | 48.2 and 49.4 ns | 3.6% and 1.2% | ss_cold, 1.4 V | extracted core |
 | Detection delay, comparator alone | ≤ 50 ns | 39.6 ns | 21% | ss_cold, 1.3 V | extracted comparator |
 | Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 75.5 to 125.9 mV | 5.5 and 4.1 mV | ff_hot 0.5 V, tt 1.3 V | extracted core |
 | Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 77.3 to 122.5 mV | 7.3 and 7.5 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
@@ -36,8 +36,8 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Misfires during wake-up (0, ±60 mV) at 0.9 V | 0 | 0 | | every corner | extracted core |
 | Misfires during wake-up at 0.5 and 1.3 V with 20 mV of 5 MHz ripple (project row) | 0 | 0 | | every corner | extracted core |
 | Edges of the right flag when EN rises into ±150 mV, output free on 8.4 nF through 1 Ω, 0.9 and 1.3 V (project rows, also at ff, 1.98 V, -40 C) | 1 | 1, and no rise of the other flag | | every corner | extracted core |
-| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.65 to 11.02 mA | 1.15 mA | ss_cold 1.3 V | schematic sources |
-| Pull current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 9.45 to 10.80 mA | 1.70 mA | ff_hot 0.5 V | schematic sources |
+| Push current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 8.65 to 11.02 mA | 1.15 mA | ss_cold 1.3 V | schematic sources, extracted bias |
+| Pull current, 0.5 to 1.3 V | 7.5 to 12.5 mA | 9.45 to 10.80 mA | 1.70 mA | ff_hot 0.5 V | schematic sources, extracted bias |
 | Clean steps in the buck bench at setting 1 and 8.6 nF, also with 20 mV of 5 MHz ripple | ≥ 2 | 2 | | every corner | extracted core |
 | Clean steps at setting 1 and 4.7 nF, below the stated minimum (project row) | ≥ 2 | 2 | | every corner | extracted core |
 | Source firings on a slow crossing of each window edge with 20 mV of 5 MHz ripple, setting 1 | 1 | 1 | | every corner, 0.5 and 1.3 V | extracted core |
@@ -49,6 +49,8 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Bias start-up, resistor voltage over VREF, also at -40 and 85 C | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted core |
 | Phase margin, V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 70.72° | 25.72° | ss_cold | extracted core |
 | Stretch: detection delay at tt | ≤ 25 ns | 39.2 ns (missed) | | tt, pull at 1.3 V | extracted core |
+
+From just inside the opposite window edge the delay is longer, and at ss_cold and 1.3 V it exceeds 50 ns.
 
 The trip rows' figures are those of `.ci/run` on a clean clone of revision cd87b0c (exit 0, 2913 s). The own hysteresis is -0.63 to 1.17 mV at mean ± 3σ of 30 samples (ss_cold and ff_hot, 1.3 V, `make cmin`). The wake-up takes 0.62, 0.86 and 0.57 µs at tt, ss_cold and ff_hot, and 0.83 to 0.89 µs in 30 mismatch samples of the hold rows at ss_cold (0.47 to 0.53 µs at ff, -40 C), each with one edge of the right flag. Over the first 100 ns after closure at ff_hot the push current averages 12.8 to 12.9 mA, and up to 14.53 mA at +3σ of 30 samples. The detection delay holds the 50 ns limit but not the 10% margin aimed for (49.4 ns pull at 1.4 V, ss_cold), and the delay stretch row is missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
 
