@@ -49,10 +49,10 @@ hysteresis is a resistor ratio like the window.
 =======  ====  ====  ================================  ==========================================
 Setting  HYS1  HYS0  Steered                           Total hysteresis, nominal, every corner
 =======  ====  ====  ================================  ==========================================
-0        low   low   none                              -0.09 to 0.11 mV
-1        low   high  a half and one full segment       15.03 to 15.65 mV
-2        high  low   a half and two full segments      24.62 to 26.00 mV
-3        high  high  a half and three full segments    34.79 to 36.15 mV
+0        low   low   none                              -0.16 to 0.29 mV
+1        low   high  a half and one full segment       14.91 to 15.71 mV
+2        high  low   a half and two full segments      24.78 to 25.75 mV
+3        high  high  a half and three full segments    34.67 to 36.08 mV
 =======  ====  ====  ================================  ==========================================
 
 The totals are from the trip bench at levels 0.5 and 1.3 V with the core
@@ -210,14 +210,11 @@ Results
 Each row of the specification, with its worst figure over the corners tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high)
 and ff_hot (ff, 1.98 V, 85 C, low) and its margin, at setting 1 unless a
-row names another. The detection delay, wake-up, supply, source and bias
-rows come from ``signoff sim`` runs of the rows' own benches and
-conditions on revision 637a52a, whose circuits are those of this
-revision, and the other rows from revision 31c616f, whose level shifter,
-comparator and benches are those of this revision.
-``.ci/run`` on a clean clone of revision cd87b0c with an empty HOME
-judged every row again and exited 0 in 2913 s, and its trip rows give the
-figures below.
+row names another. The figures are those of ``.ci/run`` on a clean clone
+of revision 8eed40f, whose circuits and benches are those of this
+revision, run with an empty HOME: it exited 0 in 2548 s, and
+``signoff/arnbb.toml`` and the bias, comparator and level shifter
+configurations each end in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -255,14 +252,14 @@ figures below.
      - extracted comparator
    * - Trip point, push, mean ± 3σ of 30 samples
      - 70 to 130 mV
-     - 75.5 to 125.9 mV
-     - 5.5 and 4.1 mV
-     - ff_hot 0.5 V, tt 1.3 V
+     - 83.7 to 120.1 mV
+     - 13.7 and 9.9 mV
+     - ff_hot 0.5 V, ss_cold 1.3 V
      - extracted core
    * - Trip point, pull, mean ± 3σ of 30 samples
      - 70 to 130 mV
-     - 77.3 to 122.5 mV
-     - 7.3 and 7.5 mV
+     - 79.8 to 126.8 mV
+     - 9.8 and 3.2 mV
      - ff_hot 0.5 V, ss_cold 1.3 V
      - extracted core
    * - Level shifter threshold, mean ± 3σ of 30 samples
@@ -339,27 +336,27 @@ figures below.
      - extracted core
    * - Own hysteresis, setting 0 (project row)
      - -1 to 3 mV
-     - -0.09 to 0.11 mV
-     - 0.91 mV
+     - -0.16 to 0.29 mV
+     - 0.84 mV
      - tt 0.5 V
      - extracted core
    * - Hysteresis at setting 1, also the stretch row (10 to 30 mV)
      - 10 to 20 mV
-     - 15.03 to 15.65 mV
-     - 4.35 mV
+     - 14.91 to 15.71 mV
+     - 4.29 mV
      - tt 1.3 V
      - extracted core
    * - Hysteresis at setting 2
      - 20 to 30 mV
-     - 24.62 to 26.00 mV
-     - 4.00 mV
-     - ss_cold 1.3 V
+     - 24.78 to 25.75 mV
+     - 4.25 mV
+     - ff_hot 0.5 V
      - extracted core
    * - Hysteresis at setting 3
      - 30 to 40 mV
-     - 34.79 to 36.15 mV
-     - 3.85 mV
-     - ff_hot 0.5 V
+     - 34.67 to 36.08 mV
+     - 3.92 mV
+     - tt 0.5 V
      - extracted core
    * - Bias start-up, resistor voltage over VREF, also at -40 and 85 C
      - 0.95 to 1.05
@@ -375,7 +372,7 @@ figures below.
      - extracted core
    * - Model detection delay against the transistors
      - ≤ 20%
-     - 9.66%
+     - 9.65%
      - 
      - 
      - model against extracted core
@@ -507,7 +504,7 @@ runs, so the model lags each side's error by its tap's extra time
 constant, fitted from a run of the level shifter alone
 (``benches/model_taps.sp``). Without that lag the model missed by 22.3%
 at ss_cold (revision 3d09c2f). At setting 1 the model's steered
-hysteresis is 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 15.03 to 15.65 mV on the transistors.
+hysteresis is 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 14.91 to 15.71 mV on the transistors.
 
 The envelope record runs on the model in the buck bench of the system
 bench at setting 1 and 8.6 nF, the capacitor of the function rows. VCMD
@@ -553,10 +550,10 @@ The cases of the last review, R34 to R41:
      - Present result
    * - R34
      - The steered steps of 10, 20 and 30 mV sat on the floor of their bands
-     - Nine full and two half segments a side: 15.03 to 15.65, 24.62 to 26.00 and 34.79 to 36.15 mV at settings 1 to 3, every corner and both levels
+     - Nine full and two half segments a side: 14.91 to 15.71, 24.78 to 25.75 and 34.67 to 36.08 mV at settings 1 to 3, every corner and both levels
    * - R35
      - The latch-point load's mismatch set the own hysteresis, -0.4 to 21.5 mV at ss_cold
-     - Cross device on dp at 0.8 of its diode: -0.09 to 0.11 mV nominal, -0.63 to 1.17 mV at 3σ. The gain stage still trips near its device's threshold, because a stage at the balance missed the delay and trip rows in three attempts (open)
+     - Cross device on dp at 0.8 of its diode: -0.16 to 0.29 mV nominal, -0.63 to 1.17 mV at 3σ. The gain stage still trips near its device's threshold, because a stage at the balance missed the delay and trip rows in three attempts (open)
    * - R36
      - The default setting 0 had no hysteresis and chattered under the ripple
      - Setting 1 is the default; one firing per slow crossing at every corner and level, and the setting 1 stretch rows hold
@@ -565,13 +562,13 @@ The cases of the last review, R34 to R41:
      - t is read at the capacitance under test, from the charge after the release point; fixed points 7.6, 8.4, 9.2 and 10.1 nF at settings 0 to 3
    * - R38
      - A gain stage with a tail of its own would break the delay or the quiescent row
-     - Delay 49.4 ns worst, quiescent current 38.8 µA
+     - Delay 49.4 ns worst, quiescent current 38.6 µA
    * - R39
      - A larger bench capacitor scales the system runs
      - The bench runs at 8.6 nF; the mismatch rows of the drive and wake benches and the margin rows moved to ``make margin``
    * - R40
      - The model's step fitted at setting 3 gave 11.7 mV at setting 1
-     - Full and half steps fitted from the shift bench; 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 15.03 to 15.65 mV on the transistors
+     - Full and half steps fitted from the shift bench; 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 14.91 to 15.71 mV on the transistors
    * - R41
      - The envelope record was slew-limited and short
      - Not built; it comes with the drawing of the whole macro (open)

@@ -1535,3 +1535,11 @@ Result
   sample, with wake-up times of 0.83 to 0.89 us at ss_cold and 0.47 to
   0.53 us at ff, -40 C. A time step of 1 ns instead of 4 ns moved the
   hold bench's wake-up by 3 ns and no edge count.
+
+Trip spread after the bias change
+  ``.ci/run`` on revision 8eed40f gave the trip rows' mean ± 3 sigma as
+  83.7 to 120.1 mV (push) and 79.8 to 126.8 mV (pull), against 75.5 to
+  125.9 and 77.3 to 122.5 mV on revision cd87b0c. The bias's added
+  devices change which fixed-seed draw each device of the macro takes, and
+  no run here separates that from an effect of the circuit; the pull
+  side's margin, 3.2 mV, stays listed as trip_margin.

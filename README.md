@@ -17,7 +17,7 @@ Both inputs are divided by three in matched res_high_po dividers. PMOS shift sou
 
 ## Results
 
-The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The detection delay, wake-up, supply, source and bias rows come from `signoff sim` runs of the rows' own benches and conditions on revision 637a52a, whose circuits are those of this revision, and the other rows from revision 31c616f, whose level shifter, comparator and benches are those of this revision, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 1 unless a row names another. Rows whose blocks and benches did not change are taken from the CI run on revision 13efbd5 and say so. `.ci/run` on a clean clone of revision cd87b0c with an empty HOME judged every row again and exited 0 in 2913 s: `signoff/arnbb.toml` ends in SIGNOFF OPEN, with every row met but the listed `wakeup_quiet_ripple` and the three planted faults caught, and the bias, comparator and level shifter configurations end in SIGNOFF PASS. The worst figure over corners and bench parameters is given, with its margin to the limit.
+The bias, the level shifter and both comparators are drawn in Magic from the kit's device generators (`make layout`), and every whole-macro figure below is taken with those cells extracted (capacitance only), the driver and the sources from their schematics. The figures are those of `.ci/run` on a clean clone of revision 8eed40f, whose circuits and benches are those of this revision, run with an empty HOME: it exited 0 in 2548 s, `signoff/arnbb.toml` and the bias, comparator and level shifter configurations each end in SIGNOFF PASS, and every planted fault is caught. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low), with the benches at hysteresis setting 1 unless a row names another. The worst figure over corners and bench parameters is given, with its margin to the limit.
 
 ![The drawn core: bias (left), level shifter (middle) and comparator (right)](doc/layout.png)
 
@@ -27,8 +27,8 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Detection delay, pull, stepped from zero error to 50 mV beyond the trip, levels 0.5 and 1.3 V | ≤ 50 ns | 48.8 ns | 2.4% | ss_cold, 1.3 V | extracted core |
 | Detection delay at 0.4 and 1.4 V, push and pull, stepped from zero error to 50 mV beyond the trip | ≤ 50 ns | 48.2 and 49.4 ns | 3.6% and 1.2% | ss_cold, 1.4 V | extracted core |
 | Detection delay, comparator alone | ≤ 50 ns | 39.6 ns | 21% | ss_cold, 1.3 V | extracted comparator |
-| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 75.5 to 125.9 mV | 5.5 and 4.1 mV | ff_hot 0.5 V, tt 1.3 V | extracted core |
-| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 77.3 to 122.5 mV | 7.3 and 7.5 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
+| Trip point, push, mean ± 3σ (30 samples) | 70 to 130 mV | 83.7 to 120.1 mV | 13.7 and 9.9 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
+| Trip point, pull, mean ± 3σ (30 samples) | 70 to 130 mV | 79.8 to 126.8 mV | 9.8 and 3.2 mV | ff_hot 0.5 V, ss_cold 1.3 V | extracted core |
 | Threshold set by the level shifter alone, mean ± 3σ (30 samples) | 70 to 130 mV | 87.0 to 114.8 mV | 15.2 mV | | extracted level shifter |
 | Quiescent current, enabled | ≤ 40 µA | 38.6 µA | 1.4 µA | tt | extracted core |
 | Power-down current | ≤ 1 µA | 0.68 µA | 0.32 µA | ff_hot, 85 C | extracted core |
@@ -41,18 +41,18 @@ The bias, the level shifter and both comparators are drawn in Magic from the kit
 | Clean steps in the buck bench at setting 1 and 8.6 nF, also with 20 mV of 5 MHz ripple | ≥ 2 | 2 | | every corner | extracted core |
 | Clean steps at setting 1 and 4.7 nF, below the stated minimum (project row) | ≥ 2 | 2 | | every corner | extracted core |
 | Source firings on a slow crossing of each window edge with 20 mV of 5 MHz ripple, setting 1 | 1 | 1 | | every corner, 0.5 and 1.3 V | extracted core |
-| Own hysteresis, setting 0 (project row) | -1 to 3 mV | -0.09 to 0.11 mV | 0.91 mV | tt 0.5 V | extracted core |
-| Hysteresis at setting 1 (also the stretch row, 10 to 30 mV) | 10 to 20 mV | 15.03 to 15.65 mV | 4.35 mV | tt 1.3 V | extracted core |
-| Hysteresis at setting 2 | 20 to 30 mV | 24.62 to 26.00 mV | 4.00 mV | ss_cold 1.3 V | extracted core |
-| Hysteresis at setting 3 | 30 to 40 mV | 34.79 to 36.15 mV | 3.85 mV | ff_hot 0.5 V | extracted core |
-| Model detection delay against the transistors | ≤ 20% | 9.66% | | | model, extracted core |
+| Own hysteresis, setting 0 (project row) | -1 to 3 mV | -0.16 to 0.29 mV | 0.84 mV | tt 0.5 V | extracted core |
+| Hysteresis at setting 1 (also the stretch row, 10 to 30 mV) | 10 to 20 mV | 14.91 to 15.71 mV | 4.29 mV | tt 1.3 V | extracted core |
+| Hysteresis at setting 2 | 20 to 30 mV | 24.78 to 25.75 mV | 4.25 mV | ff_hot 0.5 V | extracted core |
+| Hysteresis at setting 3 | 30 to 40 mV | 34.67 to 36.08 mV | 3.92 mV | tt 0.5 V | extracted core |
+| Model detection delay against the transistors | ≤ 20% | 9.65% | | | model, extracted core |
 | Bias start-up, resistor voltage over VREF, also at -40 and 85 C | 0.95 to 1.05 | 0.9997 to 0.9998 | 5.0% | ff_hot | extracted core |
 | Phase margin, V-to-I loop and the four mirror-gate buffer loops | ≥ 45° | 70.72° | 25.72° | ss_cold | extracted core |
 | Stretch: detection delay at tt | ≤ 25 ns | 39.2 ns (missed) | | tt, pull at 1.3 V | extracted core |
 
 From just inside the opposite window edge the delay is longer, and at ss_cold and 1.3 V it exceeds 50 ns.
 
-The trip rows' figures are those of `.ci/run` on a clean clone of revision cd87b0c (exit 0, 2913 s). The own hysteresis is -0.63 to 1.17 mV at mean ± 3σ of 30 samples (ss_cold and ff_hot, 1.3 V, `make cmin`). The wake-up takes 0.62, 0.86 and 0.57 µs at tt, ss_cold and ff_hot, and 0.83 to 0.89 µs in 30 mismatch samples of the hold rows at ss_cold (0.47 to 0.53 µs at ff, -40 C), each with one edge of the right flag. Over the first 100 ns after closure at ff_hot the push current averages 12.8 to 12.9 mA, and up to 14.53 mA at +3σ of 30 samples. The detection delay holds the 50 ns limit but not the 10% margin aimed for (49.4 ns pull at 1.4 V, ss_cold), and the delay stretch row is missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
+The own hysteresis is -0.63 to 1.17 mV at mean ± 3σ of 30 samples (ss_cold and ff_hot, 1.3 V, `make cmin`). The wake-up takes 0.62, 0.86 and 0.57 µs at tt, ss_cold and ff_hot, and 0.83 to 0.89 µs in 30 mismatch samples of the hold rows at ss_cold (0.47 to 0.53 µs at ff, -40 C), each with one edge of the right flag. Over the first 100 ns after closure at ff_hot the push current averages 12.8 to 12.9 mA, and up to 14.53 mA at +3σ of 30 samples. The detection delay holds the 50 ns limit but not the 10% margin aimed for (49.4 ns pull at 1.4 V, ss_cold), and the delay stretch row is missed. Every open item, with its best figure, is printed by `.ci/run` from `signoff/pending`.
 
 ### Review of the hysteresis (R34 to R41)
 
@@ -60,13 +60,13 @@ The trip rows' figures are those of `.ci/run` on a clean clone of revision cd87b
 
 | Case | Finding | Present result |
 |---|---|---|
-| R34 | The steered steps of 10, 20 and 30 mV sat on the floor of their bands | Nine full and two half segments a side: 15.03 to 15.65, 24.62 to 26.00 and 34.79 to 36.15 mV at settings 1 to 3, every corner and both levels |
-| R35 | The latch-point load's mismatch set the own hysteresis, -0.4 to 21.5 mV at ss_cold | Cross device on dp at 0.8 of its diode, loop gain 0.86 by size: -0.09 to 0.11 mV nominal, -0.63 to 1.17 mV at 3σ. The gain stage still trips near its device's threshold, because a stage at the balance missed the delay and trip rows in three attempts (open) |
+| R34 | The steered steps of 10, 20 and 30 mV sat on the floor of their bands | Nine full and two half segments a side: 14.91 to 15.71, 24.78 to 25.75 and 34.67 to 36.08 mV at settings 1 to 3, every corner and both levels |
+| R35 | The latch-point load's mismatch set the own hysteresis, -0.4 to 21.5 mV at ss_cold | Cross device on dp at 0.8 of its diode, loop gain 0.86 by size: -0.16 to 0.29 mV nominal, -0.63 to 1.17 mV at 3σ. The gain stage still trips near its device's threshold, because a stage at the balance missed the delay and trip rows in three attempts (open) |
 | R36 | The default setting 0 had no hysteresis and chattered under the ripple | Setting 1 is the default; one firing per slow crossing at every corner and level, and the setting 1 stretch rows hold |
 | R37 | The stated minimum output capacitance took t at 4.7 nF | t is read at the capacitance under test, from the charge after the release point; fixed points 7.6, 8.4, 9.2 and 10.1 nF at settings 0 to 3 |
-| R38 | A gain stage with a tail of its own would break the delay or the quiescent row | Delay 49.4 ns worst, quiescent 38.8 µA |
+| R38 | A gain stage with a tail of its own would break the delay or the quiescent row | Delay 49.4 ns worst, quiescent 38.6 µA |
 | R39 | A larger bench capacitor scales the system runs | The bench runs at 8.6 nF; the mismatch rows of the drive and wake benches and the margin rows moved to `make margin` |
-| R40 | The model's step fitted at setting 3 gave 11.7 mV at setting 1 | Full and half steps fitted from the shift bench; 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 15.03 to 15.65 mV on the transistors |
+| R40 | The model's step fitted at setting 3 gave 11.7 mV at setting 1 | Full and half steps fitted from the shift bench; 14.55 and 14.51 mV at tt, 13.85 and 13.83 mV at ss_cold and 14.69 and 14.55 mV at ff_hot (push and pull, trip bench on the model), against 14.91 to 15.71 mV on the transistors |
 | R41 | The envelope record was slew-limited and short | Not built; the record belongs to the drawing of the whole macro (open) |
 
 ## Quick start
